@@ -1,0 +1,65 @@
+OSSAD bias start-up from the zero state
+* ==============================================================================
+* startup.sp : reference, DAC gate line and op-amp bias start-up
+* ==============================================================================
+* Two transients: EN rising with the supply up, and the supply ramping from
+* 0 V in 100 ns with EN tied high through its kit buffer. Zero-volt sources
+* in the bias lines read the sink currents.
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and enable
+* ------------------------------------------------------------------------------
+VDDA   vdda 0 pwl(0 {vdda_frac*vdd} 0.5u {vdda_frac*vdd} 0.6u {vdd})
+VENI   eni  0 pwl(0 {en_frac*vdd} 1u {en_frac*vdd} 1.0002u {vdd})
+XBEN   eni  0 0 vdda vdda en sky130_fd_sc_hd__buf_2
+.param vdda_frac = 1 en_frac = 0
+
+* ------------------------------------------------------------------------------
+* Reference, DAC, op-amp and latch bias
+* ------------------------------------------------------------------------------
+XBIAS  vdda 0 en opa_s dac_s lat_s ossad_bias
+VMOPA  iopa opa_s 0
+VMDAC  idac dac_s 0
+VMLAT  ilat lat_s 0
+XAMP   vdda 0 vin out out ld1 ld2 iopa en ossad_opamp
+XDAC   vdda 0 idac vdda 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda 0 en ld1 ld2 ossad_trimdac
+XLAT   vdda 0 out vcal ilat 0 en q ossad_latch
+VIN    vin  0 0.4
+VCAL   vcal 0 0.4
+
+* Gear integration: trapezoidal ringing showed as a +-3% alternation in the
+* sink currents read through the zero-volt sources.
+.option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(vdda) v(en) v(idac) i(VMOPA) i(VMDAC) i(VMLAT) v(xamp.tail)
+
+* enable edge with the supply up
+tran 1n 4u
+let en     = v(en)
+let s_iopa = i(VMOPA)
+let s_idac = i(VMDAC)
+let s_ilat = i(VMLAT)
+let s_vdacgate = v(idac)
+let s_vtail = v(xamp.tail)
+wrdata startup_en.dat en s_iopa s_idac s_ilat s_vdacgate s_vtail
+
+* supply ramp from 0 V with EN high
+alterparam vdda_frac = 0
+alterparam en_frac = 1
+reset
+tran 1n 4u uic
+let vdda   = v(vdda)
+let s_iopa = i(VMOPA)
+let s_idac = i(VMDAC)
+let s_ilat = i(VMLAT)
+let s_vdacgate = v(idac)
+let s_vtail = v(xamp.tail)
+wrdata startup_ramp.dat vdda s_iopa s_idac s_ilat s_vdacgate s_vtail
+.endc
+.end

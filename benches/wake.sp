@@ -1,0 +1,33 @@
+OSSAD wake-up, trim and pixel tracking
+* ==============================================================================
+* wake.sp : whole circuit with the calibration logic in d_cosim
+* ==============================================================================
+* VIN holds the pixel's reset level (0.6 V) from before EN rises, and steps to
+* its signal level (0.25 V) at 6 us, after READY.
+
+.include benches/whole_circuit.inc
+
+VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
+VSRC   src  0 pwl(0 0.6 6u 0.6 6.002u 0.25)
+
+.option reltol=1e-5
+.control
+set num_threads=1
+save v(en) v(ready) v(src) v(samp) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+tran 0.5n 7u
+let vin   = v(src)
+let vsamp = v(samp)
+let en    = v(en)
+let ready = v(ready)
+let b5 = v(b5)
+let b4 = v(b4)
+let b3 = v(b3)
+let b2 = v(b2)
+let b1 = v(b1)
+let b0 = v(b0)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wake.dat en ready vin vsamp b5 b4 b3 b2 b1 b0
+.endc
+.end

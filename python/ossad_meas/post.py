@@ -1,0 +1,89 @@
+# ==============================================================================
+# post.py : print a bench's figures from its wrdata table
+# ==============================================================================
+import argparse
+import os
+import sys
+
+from . import measure
+from .table import MeasureError, read_table
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+COLUMNS = {
+    "step":      ["vin", "vsamp"],
+    "wake":      ["en", "ready", "vin", "vsamp"],
+    "offset":    ["en", "ready", "vin", "vsamp", "vout", "vcal", "wake_end"],
+    "tid":       ["en", "ready", "vin", "vsamp"],
+    "supply":    ["en", "cal", "trk", "i_vdda", "i_vddd"],
+    "powerdown": ["en", "i_vdda"],
+}
+STARTUP_FILES = ["startup_en.dat", "startup_ramp.dat"]
+
+
+def figures(bench, paths):
+    if bench == "startup":
+        enable = read_table(paths[0], ["en"], prefixes=["s_"])
+        names = [name for name in enable if name.startswith("s_")]
+        if not names:
+            raise MeasureError(f"{paths[0]}: no s_ columns")
+        ramp = read_table(paths[1], ["vdda"] + names)
+        return measure.startup(enable, ramp)
+
+    columns = read_table(paths[0], COLUMNS[bench])
+    t = columns["time"]
+    if bench == "step":
+        return measure.settle(t, columns["vin"], columns["vsamp"])
+    if bench == "wake":
+        return measure.wake(t, columns["en"], columns["ready"], columns["vin"], columns["vsamp"])
+    if bench == "supply":
+        return measure.supply(t, columns["en"], columns["cal"], columns["trk"],
+                              columns["i_vdda"], columns["i_vddd"])
+    if bench == "powerdown":
+        return measure.powerdown(t, columns["en"], columns["i_vdda"])
+
+    # offset and tid
+    result = measure.residual(t, columns["en"], columns["ready"], columns["vin"], columns["vsamp"])
+    if bench == "offset":
+        result.update(measure.pretrim(t, columns["vout"], columns["vcal"], columns["wake_end"]))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ossad_meas.post",
+        description="Print a bench's figures as 'name = number' lines.")
+    parser.add_argument("bench", choices=sorted([*COLUMNS, "startup"]))
+    parser.add_argument("file", nargs="*",
+                        help="wrdata table, default $SIGNOFF_DIR/BENCH.dat; "
+                             "startup takes its enable and ramp tables")
+    args = parser.parse_args(argv)
+
+    wanted = 2 if args.bench == "startup" else 1
+    if args.file and len(args.file) != wanted:
+        parser.error(f"{args.bench} takes {wanted} file(s), {len(args.file)} given")
+    paths = args.file
+    if not paths:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("SIGNOFF_DIR is not set and no file is given")
+        names = STARTUP_FILES if args.bench == "startup" else [f"{args.bench}.dat"]
+        paths = [os.path.join(folder, name) for name in names]
+
+    try:
+        result = figures(args.bench, paths)
+    except MeasureError as error:
+        print(f"ossad_meas.post: {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

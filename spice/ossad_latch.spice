@@ -1,0 +1,118 @@
+* ==============================================================================
+* ossad_latch.spice : preamp, StrongARM and SR latch comparator
+* ==============================================================================
+
+.subckt ossad_latch VDDA VSSA INP INN IBIAS STROBE EN Q
+
+* ------------------------------------------------------------------------------
+* Enable and strobe gating
+* ------------------------------------------------------------------------------
+* Standard PMOS are never shorter than 0.3 um in this cell. At 0.15 um they
+* leak about 50 nA/um at ff, 85 C, against a few pA/um at 0.3 um.
+
+* CKB = NAND(STROBE, EN), low while evaluating
+xck_pa CKB   STROBE VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xck_pb CKB   EN     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xck_na CKB   STROBE CKM   VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xck_nb CKM   EN     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* Wide standard-threshold diode, so IBIAS stays near 0.4 V at ss, -40 C and
+* 1.62 V for the reference's sink. The tail copies it 1:1.
+xbias  IBIAS IBIAS  VDDA  VDDA sky130_fd_pr__pfet_01v8     w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+xtail  TAIL  IBIAS  VDDA  VDDA sky130_fd_pr__pfet_01v8     w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+
+* EN = 0 lifts the mirror gate to VDDA, so the tail is a standard-threshold
+* device with its gate at the rail in every power-down path.
+xbias_off IBIAS EN  VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.3  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Preamp
+* ------------------------------------------------------------------------------
+* Input pair
+* Four repeated devices a side, 128 um2 of lvt gate each, give sigma of about
+* 1.4 mV for the pair. A standard PMOS cannot take a 0.4 V input at ss, -40 C
+* and 1.62 V. The n-well goes to VDDA, not TAIL. A well at TAIL carries the
+* StrongARM's kick through the drain junctions into TAIL and, through the large
+* gate capacitance, onto INP, where it measured 8 mV at tt.
+xpa1   DA    INP    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpa2   DA    INP    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpa3   DA    INP    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpa4   DA    INP    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpb1   DB    INN    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpb2   DB    INN    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpb3   DB    INN    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+xpb4   DB    INN    TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+* Loads
+* About 61 kohm a side sets the gain between 4 and 6 over the corners and the
+* output level near 0.3 V, which keeps the pair saturated at ff, 85 C with
+* 1.7 times the tail current. With the tail off they hold DA and DB at VSSA.
+xra1   DA    DAM    VSSA       sky130_fd_pr__res_high_po   w=0.69 l=64
+xra2   DAM   VSSA   VSSA       sky130_fd_pr__res_high_po   w=0.69 l=64
+xrb1   DB    DBM    VSSA       sky130_fd_pr__res_high_po   w=0.69 l=64
+xrb2   DBM   VSSA   VSSA       sky130_fd_pr__res_high_po   w=0.69 l=64
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+xsa_t  SAT   CKB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* Standard-threshold input pair, 8 um2 a side, so its offset over the preamp
+* gain is about 0.6 mV. An lvt pair of equal offset would kick three times the
+* gate charge into DA and DB. It still resolves in about 5 ns at ss, -40 C.
+xsa_ia PA    DA     SAT   VDDA sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsa_ib PB    DB     SAT   VDDA sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* cross-coupled pairs, lvt for speed at ss, -40 C and 1.62 V
+xsa_pa XA    XB     PA    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsa_pb XB    XA     PB    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsa_na XA    XB     VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsa_nb XB    XA     VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* reset to VSSA while CKB is high
+xsa_ra PA    CKB    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xsa_rb PB    CKB    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xsa_rc XA    CKB    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xsa_rd XB    CKB    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+* Equal inverters buffer XA and XB, because an SR latch loads them differently
+* in its two states. Unbuffered, that flipped decisions 0.2 mV away from the
+* threshold at ff, 85 C.
+xbf_pa SAN   XA     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xbf_na SAN   XA     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xbf_pb SBN   XB     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xbf_nb SBN   XB     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Q = NAND(SAN, QB)
+xsr_p1 Q     SAN    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_p2 Q     QB     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_n1 Q     SAN    QM    VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_n2 QM    QB     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* QB = NAND(SBN, Q, EN), so Q is 0 in power-down
+xsr_p3 QB    SBN    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_p4 QB    Q      VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_p5 QB    EN     VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.3  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xsr_n3 QB    SBN    QBM1  VSSA sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
+xsr_n4 QBM1  Q      QBM2  VSSA sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
+xsr_n5 QBM2  EN     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.37  as=0.37  pd=3.1   ps=3.1
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+* Plain capacitors stand here only for the estimated wiring of long nets
+cw_inp   INP   VSSA  10f
+cw_inn   INN   VSSA  10f
+cw_da    DA    VSSA  5f
+cw_db    DB    VSSA  5f
+cw_ibias IBIAS VSSA  10f
+cw_ckb   CKB   VSSA  5f
+cw_q     Q     VSSA  5f
+
+.ends ossad_latch
