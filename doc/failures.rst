@@ -78,3 +78,21 @@ latch wired straight onto the StrongARM's outputs loaded them unequally and
 flipped decisions 0.2 mV from threshold at ff_hot, so inverters now buffer
 them. Short PMOS (0.15 um) leaked 140 nA at ff_hot in power-down, so every
 standard PMOS in the latch is now at least 0.3 um long.
+
+10. Reference stuck near 0.2 uA at ss_cold
+==========================================
+
+The first whole ``signoff run`` failed wake, function, residual_offset and
+bias_startup at ss_cold only. The start-up transistor returned PB to NA, and
+at ss_cold an NMOS Vgs plus a PMOS |Vt| exceeds 1.62 V, so that path clamped
+the core at about 0.2 uA for microseconds. The start-up now pulls PB to VSSA,
+and it turns off when the core current passes the weak pull-up's 1.6 to
+4.4 uA. The startup bench gives 0.22 us at ss_cold.
+
+11. Numerical ringing in measured sink currents
+===============================================
+
+With trapezoidal integration the sink currents, read through zero-volt
+sources, alternated by +-3% from one time point to the next at ss_cold, and
+the start-up figure read the last sample of that ringing. The startup bench
+now uses Gear integration.

@@ -1,18 +1,14 @@
 # ==============================================================================
 # test_meas_offset.py : offset before trim and residual offset
 # ==============================================================================
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ossad_meas.measure import pretrim, residual
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import printed, run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 PLATEAUS = [(0.0, 6.0e-6), (6.002e-6, 7.5e-6), (7.502e-6, 10e-6)]
 
@@ -50,18 +46,6 @@ def measure_residual(columns):
 def measure_pretrim(columns):
     return pretrim(columns["time"], columns["vout"], columns["vcal"],
                    columns["wake_end"])["pretrim_mv"]
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    return subprocess.run([sys.executable, "-m", "ossad_meas.post", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in stdout.splitlines())}
 
 
 # ------------------------------------------------------------------------------

@@ -1,18 +1,14 @@
 # ==============================================================================
 # test_meas_powerdown.py : power-down supply current
 # ==============================================================================
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ossad_meas.measure import powerdown
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 FALL = 5.0005e-6
 
@@ -45,13 +41,6 @@ def expected_ua(end=8e-6):
 
 def measure(columns):
     return powerdown(columns["time"], columns["en"], columns["i_vdda"])["pd_ua"]
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    return subprocess.run([sys.executable, "-m", "ossad_meas.post", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
 
 
 # ------------------------------------------------------------------------------

@@ -2,18 +2,14 @@
 # test_meas_startup.py : bias start-up on the enable edge and the ramp
 # ==============================================================================
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ossad_meas.measure import startup
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import printed, run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 ENABLE = 0.201e-6
 RAMP = 0.105e-6
@@ -50,18 +46,6 @@ def ramp_line_us(tau):
 
 def ramp_current_us(tau):
     return (0.3e-6 + tau * TWENTY - RAMP) * 1e6
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    return subprocess.run([sys.executable, "-m", "ossad_meas.post", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in stdout.splitlines())}
 
 
 # ------------------------------------------------------------------------------

@@ -2,18 +2,14 @@
 # test_meas_step.py : settling of the step bench
 # ==============================================================================
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ossad_meas.measure import settle
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import printed, run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 RISE = 1.001e-6
 FALL = 3.501e-6
@@ -27,20 +23,6 @@ def step_run(rise_tau, fall_tau, end=6e-6):
     vsamp = np.where(t < RISE, 0.2, 0.6 - 0.4 * np.exp(-(t - RISE) / rise_tau))
     vsamp = np.where(t < FALL, vsamp, 0.2 + 0.4 * np.exp(-(t - FALL) / fall_tau))
     return t, vin, vsamp
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    if folder is None:
-        del env["SIGNOFF_DIR"]
-    return subprocess.run([sys.executable, "-m", "ossad_meas.post", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in stdout.splitlines())}
 
 
 # ------------------------------------------------------------------------------

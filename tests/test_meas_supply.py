@@ -1,18 +1,14 @@
 # ==============================================================================
 # test_meas_supply.py : active supply current in search and tracking
 # ==============================================================================
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ossad_meas.measure import supply
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import printed, run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 SEARCH = (0.8005e-6, 3.5005e-6)
 TRACK = (3.7005e-6, 8e-6)
@@ -59,18 +55,6 @@ def search_ua(step):
 def track_ua():
     length = TRACK[1] - TRACK[0]
     return (230e-6 + 170e-6 * 0.1e-6 / length + 15e-6) * 1e6
-
-
-def run_post(folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    return subprocess.run([sys.executable, "-m", "ossad_meas.post", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in stdout.splitlines())}
 
 
 # ------------------------------------------------------------------------------

@@ -2,11 +2,7 @@
 # test_meas_wake.py : wake-up time, sampled errors and the wake plot
 # ==============================================================================
 import math
-import os
 import struct
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,8 +10,8 @@ import pytest
 from ossad_meas.measure import wake
 from ossad_meas.plot import dac_code
 from ossad_meas.table import MeasureError, write_table
+from meas_cli import printed, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 
 ENABLE = 0.501e-6
 SETTLE_START = 4.0e-6
@@ -56,18 +52,6 @@ def wake_run(ready_at=4.1e-6, reset_error=0.8e-3, signal_error=1.2e-3, end=8e-6,
 def measure(columns):
     return wake(columns["time"], columns["en"], columns["ready"], columns["vin"],
                 columns["vsamp"])
-
-
-def run_module(module, folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder),
-               PYTHONPATH=str(ROOT / "python") + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    return subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in stdout.splitlines())}
 
 
 # ------------------------------------------------------------------------------
