@@ -7,6 +7,7 @@ OSSAD residual offset after trim across the input range
 * VCAL at mid-code with the half cell on (zero net trim) since WAKE began.
 
 .include benches/whole_circuit.inc
+.include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
 VSRC   src  0 pwl(0 0.4 5.6u 0.4 5.602u 0.2 6.8u 0.2 6.802u 0.6)

@@ -6,6 +6,7 @@ OSSAD power-down current after a wake-up
 * that tracking leaves, and EN falls while CLK keeps running.
 
 .include benches/whole_circuit.inc
+.include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0 5u 0 5.002u {vdd})
 VSRC   src  0 0.6

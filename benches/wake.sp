@@ -6,6 +6,7 @@ OSSAD wake-up, trim and pixel tracking
 * its signal level (0.25 V) at 6 us, after READY.
 
 .include benches/whole_circuit.inc
+.include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
 VSRC   src  0 pwl(0 0.6 6u 0.6 6.002u 0.25)
