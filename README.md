@@ -107,7 +107,7 @@ CPU time, measured on this machine:
 | one whole-circuit run (wake bench at tt, logic in d_cosim) | 44 s |
 | supply bench (logic as kit-cell transistors) | 4 min |
 | `signoff run signoff/ossad.toml`, whole (8 cores) | 51 min CPU, 10 min wall |
-| .ci/run on a clean clone (8 cores) | 47 min CPU, 9.4 min wall |
+| .ci/run on a clean clone (8 cores) | 52 min CPU, 9.8 min wall |
 
 The .ci/run figure is from a clean clone with an empty HOME, which ended
 SIGNOFF OPEN and printed the pending list.
