@@ -14,6 +14,9 @@ VSRC   src  0 0.6
 XCAL   vddd 0 clk en cmp bias_en trk cal fb zero b5 b4 b3 b2 b1 b0 half strobe
 +      ready trim5 trim4 trim3 trim2 trim1 trim0 ossad_cal
 
+* At the default reltol of 1e-3 the transistor flops latched wrongly once the
+* kit inverter drove CLK, and the search stopped in its first INTEGRATE.
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(en) v(cal) v(trk) i(VDDA) i(VDDD)

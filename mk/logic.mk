@@ -30,6 +30,9 @@ LOGIC_DONT_USE := -dont_use sky130_fd_sc_hd__probe* \
 # ------------------------------------------------------------------------------
 #  Yosys script
 # ------------------------------------------------------------------------------
+# The flops get a kit clock buffer where the flow would build its clock tree,
+# so the transistor netlist does not hang 35 clock pins on the bench's CLK
+# inverter.
 LOGIC_YOSYS := \
   read_liberty -lib $(LOGIC_LIBERTY); \
   read_slang $(LOGIC_RTL) --top ossad_cal; \
@@ -37,6 +40,9 @@ LOGIC_YOSYS := \
   synth -top ossad_cal -flatten; \
   dfflibmap -liberty $(LOGIC_LIBERTY) $(LOGIC_DONT_USE); \
   abc -liberty $(LOGIC_LIBERTY) $(LOGIC_DONT_USE); \
+  opt_clean -purge; \
+  setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfxtp_1/w:CLK; \
+  clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A; \
   opt_clean -purge; \
   hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI \
           -locell sky130_fd_sc_hd__conb_1 LO; \
@@ -60,7 +66,7 @@ $(LOGIC_VVP): $(LOGIC_RTL) $(LOGIC_COSIM)
 	$(IVERILOG) -g2012 -Wall -s ossad_cal_cosim -o $@ $(LOGIC_RTL) $(LOGIC_COSIM)
 
 # abc can hang when TMPDIR points at an unusual place, so it is set here
-$(LOGIC_JSON): $(LOGIC_RTL) $(LOGIC_LIBERTY)
+$(LOGIC_JSON): $(LOGIC_RTL) $(LOGIC_LIBERTY) mk/logic.mk
 	@mkdir -p $(@D)
 	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/rtl/ossad_cal.yosys.log \
 	  -p "$(LOGIC_YOSYS)"

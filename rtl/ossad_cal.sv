@@ -148,12 +148,13 @@ module ossad_cal #(
     strobe_q <= awake && phase == INTEGRATE
                       && count == COUNT_BITS'(INTEGRATE_CYCLES - 1);
 
-  // TRIM is never cleared, so it holds through power-down. It is undefined
-  // from power-up until the first search ends.
+  // TRIM register, cleared with the other state
   logic [5:0] trim_q;
 
   always_ff @(posedge clk)
-    if (awake && phase != TRACK && phase_next == TRACK)
+    if (!awake)
+      trim_q <= '0;
+    else if (phase != TRACK && phase_next == TRACK)
       trim_q <= code_next;
 
   // ---------------------------------------------------------------------------
@@ -168,6 +169,6 @@ module ossad_cal #(
   assign strobe  = strobe_q & gate;
   assign ready   = ready_q  & gate;
   assign b       = code     & {6{gate}};
-  assign trim    = trim_q;
+  assign trim    = trim_q   & {6{gate}};
 
 endmodule

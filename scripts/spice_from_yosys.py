@@ -108,6 +108,7 @@ def instance_lines(module, library, kit_pins, names, power, ground):
     lines = []
     spare = 0
     drivers = {}
+    sinks = {}
 
     for number, (cell_name, cell) in enumerate(sorted(module["cells"].items()), 1):
         kind = cell["type"]
@@ -157,10 +158,12 @@ def instance_lines(module, library, kit_pins, names, power, ground):
                     raise NetlistError(f"net {names.get(bit, bit)} has two drivers: "
                                        f"{drivers[bit]} and {cell_name}")
                 drivers[bit] = cell_name
+            else:
+                sinks.setdefault(bit, cell_name)
             nodes.append(names.get(bit, f"n{bit}"))
 
         lines.append(wrap(f"{label} " + " ".join(nodes) + f" {kind}"))
-    return lines, drivers
+    return lines, drivers, sinks
 
 
 def wrap(text):
@@ -195,7 +198,12 @@ def convert(json_path, kit_path, top, pins, power, ground):
                            f"(missing {missing}, unknown {extra})")
 
     names = net_names(module, ports)
-    lines, drivers = instance_lines(module, modules, kit_pins, names, power, ground)
+    lines, drivers, sinks = instance_lines(module, modules, kit_pins, names, power, ground)
+
+    inputs = {bit for bit, name in ports.items() if directions[name] == "input"}
+    for bit, cell_name in sorted(sinks.items()):
+        if bit not in drivers and bit not in inputs:
+            raise NetlistError(f"net {names.get(bit, f'n{bit}')} into {cell_name} has no driver")
 
     for bit, name in ports.items():
         if directions[name] == "output" and bit not in drivers:

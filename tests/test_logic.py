@@ -298,6 +298,7 @@ def test_netlist_follows_kit_pin_order(tmp_path):
     (tiny_design(kind="sky130_fd_sc_hd__nand9_1"), ["VDD", "VSS", "A1", "A0", "YA"]),
     (tiny_design(kind="sky130_fd_sc_hd__fill_1"),  ["VDD", "VSS", "A1", "A0", "YA"]),
     (tiny_design(), ["VDD", "VSS", "A0", "YA"]),
+    (tiny_design(inverter_input=9), ["VDD", "VSS", "A1", "A0", "YA"]),
 ])
 def test_netlist_writer_rejects_bad_input(tmp_path, design, pins):
     netgen = load_netgen()

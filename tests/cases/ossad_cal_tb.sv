@@ -94,7 +94,7 @@ module ossad_cal_tb;
   // ---------------------------------------------------------------------------
   int         edges = 0;
   logic [5:0] expected_code = 6'b100000;
-  logic [5:0] expected_trim = 6'bxxxxxx;
+  logic [5:0] expected_trim = 6'd0;
   int         track_seen = -1;
   int         ready_seen = -1;
   int         strobes = 0;
@@ -157,6 +157,7 @@ module ossad_cal_tb;
   always @(negedge en) begin
     edges         = 0;
     expected_code = 6'b100000;
+    expected_trim = 6'd0;
     #0.001 check_off();
   end
 
@@ -242,7 +243,8 @@ module ossad_cal_tb;
   end
 
   always @(trim)
-    if ($realtime > 0.0 && !(en && edges == TRACK_EDGE && $realtime == last_rise))
+    if ($realtime > 0.0 && $realtime != last_en_fall
+        && !(en && edges == TRACK_EDGE && $realtime == last_rise))
       fail("trim changed away from the end of a search");
 
   always @(posedge trk)  track_seen = edges;
