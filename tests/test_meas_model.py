@@ -1,0 +1,165 @@
+# ==============================================================================
+# test_meas_model.py : model bench fits and readers
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from ossad_meas import model
+from ossad_meas.table import MeasureError
+
+
+# ------------------------------------------------------------------------------
+# Loop fit
+# ------------------------------------------------------------------------------
+def synthetic_loop(a0=6000.0, gbw=9e6, f2=25e6, q2=1.1):
+    hz = np.logspace(0, 9, 721)
+    return hz, model.loop_gain(a0, gbw, f2, q2, hz)
+
+
+def unity_gain(hz, gains):
+    return float(np.interp(0.0, -20 * np.log10(np.abs(gains)), hz))
+
+
+@pytest.mark.parametrize("gbw, f2, q2", [(9e6, 25e6, 1.1), (6e6, 30e6, 0.7), (12e6, 20e6, 1.5)])
+def test_loop_fit_recovers_known_loop(gbw, f2, q2):
+    hz, gains = synthetic_loop(gbw=gbw, f2=f2, q2=q2)
+    params, rms = model.loop_fit(hz, gains, 6000.0, unity_gain(hz, gains))
+    # the fit reads the table between its points, hence the small residue
+    assert rms < 1e-3
+    assert params["gbw"] == pytest.approx(gbw, rel=5e-3)
+    assert params["f2"] == pytest.approx(f2, rel=5e-3)
+    assert params["q2"] == pytest.approx(q2, rel=5e-3)
+    assert params["a0"] == 6000.0
+
+
+def test_loop_fit_rejects_no_loop():
+    hz, gains = synthetic_loop()
+    with pytest.raises(MeasureError):
+        model.loop_fit(hz, gains, 6000.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.loop_fit(hz, gains, 0.5, 9e6)
+
+
+def test_loop_fit_needs_the_band():
+    hz, gains = synthetic_loop()
+    keep = hz < 5e6
+    with pytest.raises(MeasureError, match="span"):
+        model.loop_fit(hz[keep], gains[keep], 6000.0, 9e6)
+
+
+# ------------------------------------------------------------------------------
+# Trim fit
+# ------------------------------------------------------------------------------
+def offsets_of(vos, lsb, errors, half=0.5):
+    table = {code: vos - lsb * model.trim_sum(code, errors) for code in model.TRIM_CODES}
+    return table, table[32] + lsb * half
+
+
+def test_trim_fit_known_dac():
+    errors = [0.02, -0.01, 0.0, 0.005, -0.003, 0.001]
+    table, half = offsets_of(3.5e-3, 0.9e-3, errors, half=0.47)
+    result = model.trim_fit(table, half)
+    lsb = (table[0] - table[63]) / 63
+    assert result["lsb"] == pytest.approx(lsb, rel=1e-9)
+    assert result["half_lsb"] == pytest.approx(0.47 * 0.9e-3 / lsb, rel=1e-9)
+    fitted = [result[f"e{bit}"] for bit in range(6)]
+    assert model.trim_sum(32, fitted) * result["lsb"] == pytest.approx(result["vos"] - table[32], rel=1e-9)
+    # an exact DAC comes back exact
+    table, half = offsets_of(-2e-3, 0.8e-3, [0.0] * 6)
+    result = model.trim_fit(table, half)
+    assert result["vos"] == pytest.approx(-2e-3, abs=1e-12)
+    assert result["lsb"] == pytest.approx(0.8e-3, rel=1e-12)
+    assert all(abs(result[f"e{bit}"]) < 1e-9 for bit in range(6))
+
+
+def test_trim_fit_rejects_reversed_dac():
+    table, half = offsets_of(0.0, -0.9e-3, [0.0] * 6)
+    with pytest.raises(MeasureError, match="lower"):
+        model.trim_fit(table, half)
+
+
+def test_trim_control_sets_every_bit():
+    text = model.trim_control()
+    block = text.split("print offset_63")[0].split("print offset_32")[1]
+    assert all(f"alter vb{bit} dc = {{vdd}}" in block for bit in range(6))
+    first = text.split("print offset_0")[0]
+    assert all(f"alter vb{bit} dc = 0" in first for bit in range(6))
+    half = text.split("alter vhalf")[0].rsplit("print offset_63", 1)[1]
+    assert "alter vb5 dc = {vdd}" in half and "alter vb0 dc = 0" in half
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+def test_loop_data_reads_complex_gain(tmp_path):
+    (tmp_path / "loop_ac.dat").write_text(
+        " frequency lg_re lg_im\n 1 100 -1\n 10 50 -20\n 100 1 -3\n")
+    hz, gains = model.loop_data(tmp_path)
+    assert list(hz) == [1, 10, 100]
+    assert gains[1] == 50 - 20j
+
+
+@pytest.mark.parametrize("text, message", [
+    (" frequency lg_db lg_ph\n 1 100 -1\n 10 50 -20\n", "header"),
+    (" frequency lg_re lg_im\n 1 100 -1\n 10 5O -20\n", "not a number"),
+    (" frequency lg_re lg_im\n 1 100 -1\n 10 50\n", "three"),
+    (" frequency lg_re lg_im\n 10 100 -1\n 1 50 -20\n", "rise"),
+    (" frequency lg_re lg_im\n", "three"),
+])
+def test_loop_data_rejects_garbled(tmp_path, text, message):
+    (tmp_path / "loop_ac.dat").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model.loop_data(tmp_path)
+
+
+def test_loop_data_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model.loop_data(tmp_path)
+
+
+def test_printed_reads_last_value():
+    log = "slew_up = 1e6\nslew_up = 7.15e+06\nslew_down = 8e6\n"
+    assert model.printed(log, "slew_up", "slew") == 7.15e6
+    with pytest.raises(MeasureError, match="no pm_deg"):
+        model.printed(log, "pm_deg", "loop")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.printed("pm_deg = 7O\n", "pm_deg", "loop")
+    with pytest.raises(MeasureError, match="not finite"):
+        model.printed("pm_deg = nan\n", "pm_deg", "loop")
+
+
+# ------------------------------------------------------------------------------
+# Agreement and decks
+# ------------------------------------------------------------------------------
+def test_agreement_both_orders():
+    assert model.agreement(120.0, 150.0) == pytest.approx(20.0)
+    assert model.agreement(180.0, 150.0) == pytest.approx(20.0)
+    assert model.agreement(150.0, 120.0) == pytest.approx(25.0)
+    with pytest.raises(MeasureError):
+        model.agreement(100.0, 0.0)
+
+
+def test_model_deck_swaps_the_top(tmp_path):
+    params = tmp_path / "model_params.spice"
+    text = model.model_deck("step.sp", "/run/header.spice", "/kit", params)
+    title, rest = text.split("\n", 1)
+    assert title.startswith("OSSAD step")
+    assert rest.startswith(".include /run/header.spice\n")
+    assert f".include {params}\n.include {model.MODEL_TOP}" in text
+    assert "spice/ossad_top.spice" not in text
+    assert "sky130_fd_sc_hd.spice" not in text
+
+
+def test_model_deck_needs_the_top(tmp_path, monkeypatch):
+    (tmp_path / "odd.sp").write_text("title\n.include other.spice\n.end\n")
+    monkeypatch.setattr(model, "BENCHES", tmp_path)
+    with pytest.raises(MeasureError, match="expected one"):
+        model.model_deck("odd.sp", "h", "/kit", tmp_path / "p")
+
+
+def test_slew_loop_keeps_unit_gain_of_dominant_pole():
+    # at ten times the dominant pole the gain is a0 / 10 to within 1 %
+    gain = abs(model.loop_gain(6000.0, 9e6, 25e6, 1.1, 10 * 9e6 / 6000.0))
+    assert gain == pytest.approx(6000.0 / math.sqrt(101), rel=1e-2)
