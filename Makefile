@@ -11,11 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
 include mk/logic.mk
+include mk/yield.mk
 
-.PHONY: all venv layout rings pictures sim review crossings test clean
+.PHONY: all venv model layout rings pictures plots datasheet sim review crossings test clean
 .DEFAULT_GOAL := all
 
-all: venv logic synth layout
+all: venv logic synth layout model
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -26,6 +27,17 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet -e '.[plot,test]'
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+MODEL_OSDI := $(BUILD)/model/ossad_buffer.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ossad_buffer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Drawn core
@@ -56,8 +68,22 @@ SIM_RUN := $(BUILD)/signoff/ossad.sim.wake/spec/wake/tt
 sim: all
 	$(SIGNOFF) sim signoff/ossad.toml wake --corner tt
 	@mkdir -p $(BUILD)/sim
-	$(PYTHON) -m ossad_meas.plot $(SIM_RUN)/wake.dat $(BUILD)/sim/wake_tt.png
+	$(PYTHON) -m ossad_meas.plot wake $(SIM_RUN)/wake.dat $(BUILD)/sim/wake_tt.png
 	@echo "plot: $(BUILD)/sim/wake_tt.png"
+
+# ------------------------------------------------------------------------------
+# Datasheet plots and tables, committed, made by these targets from the run
+# folders of the last `signoff run signoff/ossad.toml` (and ossad_core)
+# ------------------------------------------------------------------------------
+RUN_SPEC := $(BUILD)/signoff/ossad/spec
+
+plots: venv
+	$(PYTHON) -m ossad_meas.plot wake $(RUN_SPEC)/wake/tt/wake.dat doc/wake_tt.png
+	$(PYTHON) -m ossad_meas.plot step $(RUN_SPEC)/model/tt doc/step_tt.png
+	$(PYTHON) -m ossad_meas.plot loop $(RUN_SPEC)/model/tt doc/loop_tt.png
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet_table.py doc/characteristics.rst doc/model_parameters.rst
 
 # ------------------------------------------------------------------------------
 # Design-review runs

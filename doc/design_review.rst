@@ -46,8 +46,10 @@ as schematics). Runs not done yet are marked "not run".
      - The half cell adds one unit to LD2 during the search (half an LSB
        against every trial) and is dumped to VSSA in TRACK.
      - ``tests/test_logic.py::test_search_rounds_to_nearest_code``
-       (x = n + 0.45 and n + 0.55, both signs, end codes). Residual offset
-       rows in ``signoff run``.
+       (x = n + 0.45 and n + 0.55, both signs, end codes), and the logic
+       bench against the model (logic_bench row: 25 offsets from -8 to 70
+       LSB, n + 0.45 and n + 0.55 for several n). Residual offset rows in
+       ``signoff run``.
    * - R4
      - The span follows 1/(gm/Id) of the pair and moves 1.6 times over
        the corners.
@@ -68,7 +70,9 @@ as schematics). Runs not done yet are marked "not run".
      - medium
      - STROBE rises on the falling edge 2.5 cycles into INTEGRATE and falls
        on the next falling edge.
-     - ``tests/test_logic.py::test_strobe_and_switch_edges``.
+     - ``tests/test_logic.py::test_strobe_and_switch_edges``, and the
+       logic bench's monitor, which fails any STROBE edge within 40 ns of an
+       edge of BIAS_EN, TRK, CAL, FB, ZERO, HALF or B (logic_bench row).
    * - R7
      - StrongARM kickback lands on VOUT and not on VCAL.
      - medium
@@ -82,10 +86,15 @@ as schematics). Runs not done yet are marked "not run".
        half-reset logic after a runt EN pulse.
      - medium
      - Synchroniser cleared at once by EN = 0, other state cleared
-       synchronously, TRIM held.
+       synchronously. TRIM is a separate register, cleared with the rest
+       and gated off while the synchronised EN is 0, so no output is
+       unknown after EN = 0 and two CLK edges.
      - ``tests/test_logic.py``: test_powerup_outputs_are_zero_without_clock,
-       test_en_falling_in_every_phase, test_runt_en_pulses. The Icarus
-       reset test of the logic bench is not built yet (pending).
+       test_en_falling_in_every_phase, test_runt_en_pulses. The logic
+       bench against the model (EN falling after every edge of a wake-up,
+       24 runt pulses and drops at random phases with a fixed seed, CLK
+       stopping as EN falls, each followed by a full wake-up; logic_bench
+       row) and its Icarus reset test (logic_reset row).
    * - R9
      - WAKE left no time for the DAC gate line or for VOUT to reach VCAL.
      - medium
@@ -231,9 +240,10 @@ as schematics). Runs not done yet are marked "not run".
      - Steering switches scale with bit weight (0.42 um fingers, 13.44 um
        for bit 5 down to 0.42 um for bit 0). The pedestal of R18 keeps the
        typical part off the MSB step. A segmented (unary) top is not
-       built. Unit mismatch in the model and make yield wait for the model
-       (signoff/pending).
-     - span bench and residual_offset rows.
+       built. The model carries a weight error for each bit, and
+       ``make yield`` draws the units' mismatch over 10,000 draws a corner
+       (doc/yield.rst).
+     - span bench, residual_offset rows and ``make yield``.
    * - R22
      - What RESET leaves adds to the next decision.
      - medium
@@ -434,8 +444,7 @@ bench over 30 mismatch samples, and the loop bench over 10 samples at ff_hot.
 7. Runs not done yet
 ====================
 
-The Icarus reset test, the model bench and the flow are not built, and are
-listed in signoff/pending. The published enclosed-gate model was not read
+The published enclosed-gate model was not read
 (R19). Antenna and density rules were not run on the drawn cells, which
 signoff notes. The extracted op-amp holds 213 fF from OUT to CCT over the
 MIM, which may count the plates a second time beside the MIM device; that was

@@ -159,3 +159,49 @@ RESET with VOUT 3.0 mV from VCAL, while that bit's trial offset can reach
 only about 1.7 mV; the loop was still ringing from the previous INTEGRATE.
 The last three bits now get a RESET of two cycles, which gives 0.99 mV there
 and lengthens the wake-up by 0.3 us.
+
+19. Two-pole model settled twice as fast as the transistors
+===========================================================
+
+The first model had a dominant pole and one real second pole placed to give
+the loop bench's phase margin (75 degrees at tt), and a slew rate taken from
+the peak slope of the slew bench. Its 0.4 V step settled in 85 ns at tt
+against 170 ns on the extracted core (model bench, 50% apart). Two causes
+were found in the loop gain and the step. The peak slope was the Miller
+feedthrough of the input edge (11.7 V/us), not the slew (7.2 V/us between 20%
+and 60% of the swing). And the loop's phase falls from -106 to -151 degrees
+between 10 and 18 MHz with the gain margin only 6.7 dB, so the transistors
+ring at about 21 MHz after slewing, which a real second pole with that phase
+margin cannot do.
+
+A second attempt modelled the op-amp as its circuit (tanh-limited pair
+current into the first-stage node, Miller capacitor with nulling resistor,
+transconductance second stage) and fitted the element values to the loop
+gain. The fit stayed poor (RMS log error 0.16 to 0.5) and pushed elements to
+their bounds, and settling agreed within 10 to 24% only.
+
+The model now has a non-dominant pole pair (f2, q2) fitted with the
+gain-bandwidth to the loop gain from 100 kHz to twice the unity-gain
+frequency (RMS log error about 0.06), and slew rates that reproduce the
+transistors' 20 to 60% slope on the model's own slew run. Settling agrees
+within 10.4% at tt, 20.1% at ss_cold and 5.6% at ff_hot (scratch model bench
+runs of 2026-12-23). The 20.1% at ss_cold comes from a slow tail of about
+0.6 mV that the transistors show between 150 and 240 ns after slewing ends,
+and that no linear part of the model carries.
+
+20. Search stopped in the supply bench after a change of the logic
+==================================================================
+
+Clearing TRIM with the rest of the state changed the synthesised netlist, and
+the supply bench (logic as kit-cell transistors) then stayed in INTEGRATE
+after the first bits and READY never came (``signoff run
+signoff/ossad.toml`` of 2026-12-23, active_current not measured). The same
+netlist passed every scenario of the directed testbench at gate level in
+Icarus. Run alone as transistors for 5.6 us, it reached TRACK with an ideal
+clock but not with the kit inverter at CLK, whether or not a clock buffer
+stood before the flops, and it reached TRACK with the inverter once reltol
+was 1e-4. The supply bench ran at ngspice's default reltol of 1e-3; it now
+sets 1e-4, and its time limit is 30 minutes. Synthesis also puts a kit clock
+buffer (clkbuf_4) before the flops, where the flow builds its clock tree, and
+the netlist writer now fails on any net that no cell drives, which a first
+try at that buffer left behind.

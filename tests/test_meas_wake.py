@@ -194,7 +194,7 @@ def test_dac_code():
 
 def test_plot(tmp_path):
     write_table(tmp_path / "wake.dat", wake_run())
-    result = run_module("ossad_meas.plot", tmp_path, str(tmp_path / "wake.dat"),
+    result = run_module("ossad_meas.plot", tmp_path, "wake", str(tmp_path / "wake.dat"),
                         str(tmp_path / "wake.png"))
     assert result.returncode == 0, result.stderr
     image = (tmp_path / "wake.png").read_bytes()
@@ -207,7 +207,7 @@ def test_plot_missing_bit(tmp_path):
     columns = wake_run()
     del columns["b3"]
     write_table(tmp_path / "wake.dat", columns)
-    result = run_module("ossad_meas.plot", tmp_path, str(tmp_path / "wake.dat"),
+    result = run_module("ossad_meas.plot", tmp_path, "wake", str(tmp_path / "wake.dat"),
                         str(tmp_path / "wake.png"))
     assert result.returncode != 0
     assert "missing column b3" in result.stderr

@@ -1,13 +1,18 @@
 # ==============================================================================
-# plot.py : plot a wake run's levels, DAC code and READY
+# plot.py : datasheet plots from bench run folders
 # ==============================================================================
 import argparse
+import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .measure import logic_level
+from .model import loop_data, loop_gain
 from .table import MeasureError, read_table
 
 BITS = ["b5", "b4", "b3", "b2", "b1", "b0"]
@@ -44,16 +49,86 @@ def plot_wake(columns, path):
     figure.savefig(path, dpi=100)
 
 
+def new_figure(rows, height):
+    figure = Figure(figsize=(8, height), dpi=100)
+    FigureCanvasAgg(figure)
+    return figure, figure.subplots(rows, 1, sharex=True, squeeze=False)[:, 0]
+
+
+def label(axes, upper, lower, horizontal, legend):
+    axes[0].set_ylabel(upper)
+    axes[0].legend(loc=legend)
+    axes[1].set_ylabel(lower)
+    axes[1].set_xlabel(horizontal)
+
+
+def finish(figure, axes, path):
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def plot_step(transistor, model, path, edge_us=1.001, span_ns=400.0):
+    """Rising step on the sampling capacitor, transistors against the model,
+    and the error from the final value on a +-2 mV scale."""
+    figure, axes = new_figure(2, 6)
+    for name, columns in (("transistors", transistor), ("model", model)):
+        time = (columns["time"] * 1e6 - edge_us) * 1e3
+        keep = (time >= -20) & (time <= span_ns)
+        final = np.interp(edge_us * 1e-6 + 2e-6, columns["time"], columns["vsamp"])
+        axes[0].plot(time[keep], columns["vsamp"][keep], label=name, linewidth=1)
+        axes[1].plot(time[keep], (columns["vsamp"][keep] - final) * 1e3, label=name, linewidth=1)
+    for bound in (-0.4, 0.4):
+        axes[1].axhline(bound, color="grey", linewidth=0.6, linestyle="--")
+    axes[1].set_ylim(-2, 2)
+    label(axes, "vsamp (V)", "error (mV)", "time from the input edge (ns)", "lower right")
+    finish(figure, axes, path)
+
+
+def read_params(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.param model_(\w+)\s*=\s*(\S+)", line)
+        if match:
+            params[match[1]] = float(match[2])
+    missing = [name for name in ("a0", "gbw", "f2", "q2") if name not in params]
+    if missing:
+        raise MeasureError(f"{path}: no model_{', model_'.join(missing)}")
+    return params
+
+
+def plot_loop(folder, path):
+    """Loop gain and phase of the transistors with the model's fit."""
+    hz, gains = loop_data(Path(folder))
+    params = read_params(Path(folder) / "model_params.spice")
+    fitted = loop_gain(params["a0"], params["gbw"], params["f2"], params["q2"], hz)
+    figure, axes = new_figure(2, 6)
+    for name, curve in (("transistors", gains), ("model", fitted)):
+        axes[0].semilogx(hz, 20 * np.log10(np.abs(curve)), label=name, linewidth=1)
+        axes[1].semilogx(hz, np.degrees(np.unwrap(np.angle(curve))), label=name, linewidth=1)
+    axes[1].set_ylim(-270, 0)
+    label(axes, "loop gain (dB)", "phase (deg)", "frequency (Hz)", "upper right")
+    finish(figure, axes, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ossad_meas.plot",
-                                     description="Plot a wake run to a PNG file.")
-    parser.add_argument("table", help="wake.dat written by the wake bench")
+                                     description="Datasheet plots from bench run folders.")
+    parser.add_argument("kind", choices=["wake", "step", "loop"])
+    parser.add_argument("source", help="wake.dat of the wake bench, or the model bench's run folder")
     parser.add_argument("png", help="output file")
     args = parser.parse_args(argv)
 
     try:
-        columns = read_table(args.table, ["vin", "vsamp", "ready", *BITS])
-        plot_wake(columns, args.png)
+        if args.kind == "wake":
+            plot_wake(read_table(args.source, ["vin", "vsamp", "ready", *BITS]), args.png)
+        elif args.kind == "step":
+            folder = Path(args.source)
+            plot_step(read_table(folder / "step_transistor.dat", ["vsamp"]),
+                      read_table(folder / "step_model.dat", ["vsamp"]), args.png)
+        else:
+            plot_loop(args.source, args.png)
     except (MeasureError, OSError) as error:
         print(f"ossad_meas.plot: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,355 @@
+======================================================
+OSSAD: duty-cycled self-trimming buffer for SKY130
+======================================================
+
+1. Description
+==============
+
+OSSAD is a unity-gain buffer between an off-chip 3T active-pixel imager and
+the SAR ADC of a SKY130 microcontroller. It sleeps at a few tens of
+nanoamperes, wakes on EN, trims its own input offset with a 6-bit current DAC
+whose code a successive-approximation search finds in about 4.4 us, and then
+drives the pixel's reset and signal levels (0.2 to 0.6 V) into the ADC's
+2 pF sampling capacitor behind a 500 ohm switch. The op-amp and the trim DAC
+are the drawn core. Every NMOS there is an enclosed gate in a p+ guard ring,
+and the trim is found again at every wake-up, so total-dose threshold shift
+is calibrated out rather than designed around.
+
+The buffer is a two-stage Miller op-amp with a pfet_01v8_lvt input pair and
+an enclosed-gate NMOS common-source output stage. The DAC steers PMOS unit
+currents between the two sides of the first-stage load. A PMOS preamp ahead
+of a StrongARM latch reads the sign of the output during the search, and
+four NMOS switches set the op-amp's inputs for each phase. The logic is
+synthesisable SystemVerilog on sky130_fd_sc_hd cells.
+
+2. Pins
+=======
+
+The IP has the pins below. The logic nets between the calibration logic and
+the analog blocks are internal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply and ground
+   * - VDDD, VSSD
+     - supply
+     - as VDDA
+     - logic supply and ground
+   * - VIN
+     - input
+     - 0.2 to 0.6 V
+     - pixel level, through the imager's output impedance
+   * - VCAL
+     - input
+     - 0.4 V
+     - calibration reference, decoupled off chip
+   * - VOUT
+     - output
+     - 0.2 to 0.6 V
+     - to the ADC's sampling switch; high impedance in power-down
+   * - EN
+     - input
+     - logic
+     - 1 wakes and calibrates, 0 powers down at once; must be 0 while VDDD ramps
+   * - CLK
+     - input
+     - 10 MHz
+     - needed while EN is 1
+   * - TRIM[5:0]
+     - output
+     - logic
+     - code of the last search; 0 in power-down and until the first search of a wake-up ends
+   * - READY
+     - output
+     - logic
+     - 1 once trimmed and tracking
+
+3. Operating conditions
+=======================
+
+Every row of section 5 holds over the conditions below, which the sign-off
+corners bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply (VDDA = VDDD)
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Corners
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C)
+   * - Source
+     - 1 kohm and 3 pF (pixel), 1 kohm with 100 nF (VCAL)
+   * - Load
+     - 500 ohm (res_high_po) and 2 pF (MIM)
+   * - Clock
+     - 10 MHz, from kit inverters with real edges
+
+4. Operation
+============
+
+EN passes through a two-flip-flop synchroniser that EN = 0 clears at once,
+so every analog block powers down without waiting for CLK. The rest of the
+state is cleared while the synchronised EN is 0, which lasts at least two
+CLK edges of every wake-up. Switches change on rising CLK edges. The latch is
+strobed on the falling edge in the middle of the last INTEGRATE cycle, 50 ns
+from any switch edge, and its result is registered on the next rising edge.
+
+The phases of a wake-up are listed below, with the rising CLK edge (counted
+from EN rising) at which each begins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Begins at edge
+     - Inputs of the op-amp
+     - Half cell
+   * - OFF
+     - while EN = 0
+     - 
+     - all switches open, bias off
+     - off
+   * - WAKE
+     - 12
+     - 2
+     - INP at VCAL, INN at VOUT
+     - on
+   * - RESET, bits 5 to 3
+     - 1 each
+     - 14, 18, 22
+     - INP at VCAL, INN at VOUT (trial code applied)
+     - on
+   * - INTEGRATE, bits 5 to 3
+     - 3 each
+     - 15, 19, 23
+     - both at VCAL, loop open
+     - on
+   * - RESET, bits 2 to 0
+     - 2 each
+     - 26, 31, 36
+     - INP at VCAL, INN at VOUT
+     - on
+   * - INTEGRATE, bits 2 to 0
+     - 3 each
+     - 28, 33, 38
+     - both at VCAL, loop open
+     - on
+   * - TRACK
+     - until EN = 0
+     - 41 (READY at 44)
+     - INP at VIN, INN at VOUT
+     - off
+
+The half cell subtracts half an LSB from every trial and is off in TRACK, so
+the search rounds to the nearest code. The last three bits get a two-cycle
+RESET, because their trial offsets are small against what the previous
+INTEGRATE leaves on VOUT. READY rises on the 44th rising CLK edge after EN
+rises, 4.3 to 4.4 us after EN, and the wake row of section 5 measures the time
+from EN to a settled output.
+
+5. Characteristics
+==================
+
+Every row of the specification is listed below with its limit and its least,
+typical (median at tt) and greatest figure over the corners, mismatch samples
+and input levels that the row is run at. The extracted core is the op-amp and
+trim DAC extracted by Magic with capacitance, with the reference, switches,
+latch and interface cells as schematics with junction areas and estimated
+wire loads. Residual and offset rows are 10 fixed-seed mismatch samples at
+each corner; the stretch rows gate nothing.
+
+.. include:: characteristics.rst
+
+The rows model_agreement (missed at ss_cold by 0.16%) and the DRC of the
+op-amp (the kit's poly.11 against enclosed gates) stand on signoff/pending
+with their reasons. Both are described in doc/failures.rst and the README.
+
+6. Curves
+=========
+
+The step response at tt, on the extracted core and on the model fitted at
+the same corner, was plotted by ``make plots`` from the model bench's run at
+tt in the sign-off run of section 5. The lower plot is the error from the
+final value, with the +-0.4 mV band.
+
+.. image:: step_tt.png
+
+The loop gain at tt with the loop broken between OUT and S3, and the model's
+fit from 100 kHz to twice the unity-gain frequency, come from the same run. Above about 30 MHz the single-injection measurement reads the ratio of
+OUT's impedance to the switch side rather than the op-amp, and the step does
+not reach that band.
+
+.. image:: loop_tt.png
+
+The wake-up at tt (wake bench of the same sign-off run, plotted by
+``make plots``) shows the sampling capacitor against VIN, the DAC code during
+the search, and READY.
+
+.. image:: wake_tt.png
+
+7. Model
+========
+
+model/ossad_buffer.va is compiled by OpenVAF (``make model``) and reads like
+its equations: a tanh-limited first stage integrated at the gain-bandwidth
+with a dominant pole at gbw/a0, a non-dominant pole pair (f2, q2) for the
+phase margin, output clamps, the input offset and the trim with a weight error
+for each bit, the half cell, the latch as a track-and-hold of VOUT - VCAL, and
+the four switches as smooth conductances of their control voltages. It is
+continuous-time only. The model bench fits it to the extracted core at each
+corner: the loop bench's loop gain gives a0, gbw, f2 and q2, the slew bench's
+20 to 60% slopes give the slew rates (on the model's own slew run), and the
+trim bench's operating points at codes 0, 2^k and 63 give the LSB, the bit
+weights and the offset. The table below is what the model bench printed in
+the sign-off run of section 5.
+
+.. include:: model_parameters.rst
+
+The bit weight errors are systematic: the offset against code is not exactly
+linear, because the load's transconductance changes with the current that the
+DAC steers.
+
+8. Trim yield
+=============
+
+``make yield`` calibrates the model with the logic in d_cosim over 10,000
+seeded mismatch draws at each corner, with the op-amp offset, the DAC's bit
+weights, the half cell and the latch offset drawn from the kit's matching
+constants. The summary below is from the run recorded in doc/yield.rst, which
+also gives the constants, the worst draws and every failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draws
+     - Yield at 1.5 mV
+     - Worst residual
+     - Mean
+     - Sigma
+   * - tt
+     - 10,000
+     - 100%
+     - 0.904 mV
+     - 0.298 mV
+     - 0.165 mV
+   * - ss_cold
+     - 10,000
+     - 100%
+     - 0.929 mV
+     - 0.266 mV
+     - 0.155 mV
+   * - ff_hot
+     - 10,000
+     - 100%
+     - 0.920 mV
+     - 0.338 mV
+     - 0.183 mV
+
+The worst draws carry latch offsets of +2 to +5 mV. The pedestal keeps almost
+every search off the DAC's MSB step (codes 33 to 38 are found), so the run
+says little about that step's DNL.
+
+.. image:: yield.png
+
+9. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise figures below are estimates from a .noise analysis in
+TRACK at code 32 (``signoff sim signoff/ossad.toml noise --corner C --at
+vin=0.4``, runs of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input-referred density at 1 MHz (nV/rtHz)
+     - 22.5
+     - 22.3
+     - 22.3
+   * - Output noise on the sampling capacitor, 10 Hz to 1 GHz (uV rms)
+     - 346
+     - 276
+     - 432
+
+The output noise is dominated by the band from 10 to 30 MHz, where the loop's
+gain margin of about 7 dB lifts the closed-loop response (53 nV/rtHz at
+10 MHz at ff_hot), and by the sampling network's kT/C (45 uV rms).
+
+During the search the latch decides on VOUT - VCAL after 250 ns of
+integration. Taking the same input density over the noise bandwidth of a
+250 ns integrator (2 MHz) gives about 32 uV rms at the op-amp's input, under
+4% of the smallest LSB (0.78 mV at ss_cold). The latch's own noise, divided
+by the pre-gain, was not simulated.
+
+10. Total dose
+==============
+
+Every NMOS of the op-amp and the trim DAC is a square enclosed gate with its
+drain inside, in a p+ guard ring at VSSA, so edge leakage under field oxide
+has no path from drain to source. Their W and L in the schematics are those
+that Magic extracts from the rings (doc/rings.txt), so LVS matches.
+tests/test_enclosed_gates.py checks every NMOS gate of both GDS files. The
+reference, switches, latch and logic use standard NMOS.
+
+Threshold shift is calibrated out by the search at every wake-up. The
+residual_offset_tid row lowers every NMOS threshold of the buffer by 60 mV
+(delvto on the extracted core, schematics and kit cells alike) and repeats
+the offset run. Its figure is in section 5.
+
+11. Area
+========
+
+The drawn cells and the undrawn blocks take the areas below. The undrawn
+analog blocks are estimates, four times their device and passive area, for
+wells, spacing and wiring. The logic's area is the die of the stock OpenROAD
+flow's run (flow bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - ossad_opamp
+     - 16,720
+     - drawn (ossad_opamp.area_um2 of signoff run signoff/ossad_core.toml)
+   * - ossad_trimdac
+     - 2,056
+     - drawn (ossad_trimdac.area_um2 of the same run)
+   * - ossad_bias
+     - about 930
+     - estimate
+   * - ossad_latch
+     - about 2,850
+     - estimate
+   * - ossad_calsw
+     - about 100
+     - estimate
+   * - ossad_cal (logic)
+     - 6,209
+     - routed die at 39% utilisation (flow bench, 2026-12-23)
+   * - Total
+     - about 28,900
+     - before top-level wiring
+
+.. image:: ossad_opamp.png
+
+.. image:: ossad_trimdac.png

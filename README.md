@@ -2,7 +2,7 @@
 
 OSSAD is a duty-cycled unity-gain buffer on SKY130 between an off-chip 3T
 active-pixel imager and the SAR ADC of a microcontroller. It sleeps at
-10 nA, wakes on EN, trims its own input offset with a 6-bit current DAC whose
+under 30 nA, wakes on EN, trims its own input offset with a 6-bit current DAC whose
 code a successive-approximation search in SystemVerilog finds, and then drives
 the pixel's reset and signal levels (0.2 to 0.6 V) into a 2 pF sampling
 capacitor behind 500 ohm. The op-amp and trim DAC are the drawn core. Every
@@ -31,12 +31,14 @@ The sources are laid out as follows.
 |---|---|
 | spice/ | one subcircuit a block: ossad_opamp, ossad_bias, ossad_trimdac, ossad_calsw, ossad_latch, and ossad_top with its kit interface cells |
 | rtl/ | ossad_cal.sv (sequencer and SAR search) and its d_cosim wrapper |
-| benches/ | plain ngspice decks, one a bench |
+| model/ | ossad_buffer.va (Verilog-A model of the buffer), ossad_top.spice (the model with the transistor top's ports), typical.spice (tt parameters for the logic bench) |
+| benches/ | plain ngspice decks, one a bench; benches/logic/ holds the logic bench's deck, co-simulation top, monitor and Icarus reset test |
 | layout/ | klayout.db drawing of the core: ossad_core.py (op-amp cell, and the GDS of both cells), enclosed.py (enclosed NMOS rings, guard rings, NMOS groups), pmos.py (finger rows, mirrors, MIM, poly resistor), trimdac.py (DAC cell), drawing.py (layers), picture.py (cell pictures) |
-| python/ossad_meas/ | measurements that the decks cannot make, the tid command bench, and the wake plot |
-| scripts/ | netlist writer for the synthesised logic, ring table |
+| flow/ | design configuration and SDC of the logic for the stock OpenROAD flow |
+| python/ossad_meas/ | measurements that the decks cannot make, and the command benches tid, model, logic and flow |
+| scripts/ | netlist writer for the synthesised logic, ring table, datasheet tables, trim yield |
 | signoff/ | sign-off configurations (ossad, ossad_core), locked rows, pending list |
-| doc/ | design review record, design failures, ring and crossing tables, review figures, cell pictures |
+| doc/ | datasheet, trim yield record, design review record, design failures, ring and crossing tables, review figures, plots and cell pictures |
 
 ## 2 Results
 
@@ -45,10 +47,11 @@ Magic with capacitance; the reference, switches, latch and interface cells
 are schematics with junction areas and estimated wire loads. That mix is
 called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
-these sources; the first ended SIGNOFF OPEN, the second SIGNOFF OPEN with
-poly.11 on signoff/pending (section 4). Offset rows are the worst of 10
-fixed-seed mismatch samples at each corner. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
+these sources (runs of 2026-12-23); both ended SIGNOFF OPEN, with the items of
+signoff/pending open (section 4). Offset rows are the worst of 10 fixed-seed
+mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). The datasheet, doc/datasheet.rst,
+gives the least, typical and greatest figure of every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -57,11 +60,17 @@ ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
 | residual_offset | offset.residual_mv | at most 1.5 mV | 0.74 mV | ff_hot sample 4 | extracted core |
 | phase_margin | loop.pm_deg | at least 55 deg | 66.9 deg | ff_hot, 0.6 V | extracted core |
 | dc_gain | loop.gain_db | at least 66 dB | 70.6 dB | ff_hot, 0.2 V | extracted core |
-| active_current | supply.active_ua | at most 400 uA | 218.0 uA | tt | extracted core |
+| active_current | supply.active_ua | at most 400 uA | 218.0 uA | tt | extracted core, logic as kit-cell transistors |
 | powerdown_current | powerdown.pd_ua | at most 1 uA | 0.027 uA | ff_hot | extracted core |
 | function_tt | wake.error_mv | at most 1.9 mV | 0.46 mV | tt | extracted core |
 | function | wake.error_mv | at most 1.9 mV | 0.53 mV | ff_hot | extracted core |
 | bias_startup | startup.start_us | at most 1 us | 0.26 us | ss_cold | extracted core |
+| model_agreement | model.settle_error_pct | at most 20% | 20.16%, missed | ss_cold | model against extracted core |
+| logic_bench | logic.failures | at most 0 | 0 | tt | model, logic in Icarus |
+| logic_reset | logic.unknowns | at most 0 | 0 | tt | logic in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 7.99 ns | slow corner | routed logic |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.155 ns | fast corner | routed logic |
+| flow_violations | flow.violations | at most 0 | 0 | | routed logic |
 | opamp_gain | opamp.gain_db | at least 66 dB | 70.6 dB | ff_hot, 0.2 V | extracted op-amp |
 | trim_span | span.span_mv | at least 20 mV | 24.4 mV | ss_cold | extracted DAC |
 | pretrim_offset (stretch) | offset.pretrim_mv | none | 1.2 to 6.7 mV | all corners | extracted core |
@@ -69,15 +78,31 @@ ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
 | settle_200 (stretch) | step.settle_ns | at most 200 ns | 240.3 ns, missed | ss_cold | extracted core |
 
 The offset before trim includes a deliberate 4-code pedestal of the DAC (about
-+3.8 mV at tt), which keeps the typical part off the DAC's MSB transition;
-the op-amp's own systematic offset is under 0.2 mV. The rows model_agreement,
-logic_bench, logic_reset and the three flow rows are not measured yet, because
-the Verilog-A model, the logic bench and the flow are not built. They stand in
-signoff/pending with every other part not built yet (model, datasheet, two
-planted faults). The planted fault tests/faults/dac_polarity.patch (steering
-gate drives swapped in schematic and layout alike) is caught by function_tt,
-and tests/faults/pair_finger_swap.patch (two units of the input pair with
-their gates swapped in the layout) by lvs.
++3.4 mV at tt), which keeps the typical part off the DAC's MSB transition;
+the op-amp's own systematic offset is under 0.2 mV.
+
+The model agrees with the extracted core within 10.4% at tt and 5.6% at
+ff_hot, and misses at ss_cold by 0.16%: after slewing, the transistors show a
+slow tail of about 0.6 mV that no linear part of the model carries. The three
+attempts are recorded in doc/failures.rst (19), and the row stays on
+signoff/pending with its best figure. The logic bench runs the logic in
+Icarus against the model through d_cosim: 25 offsets from -8 to 70 LSB
+(x = n + 0.45 and n + 0.55 for several n), EN falling after every CLK edge of
+a wake-up, 24 runt EN pulses and drops at seeded random phases, and CLK
+stopping as EN falls, each followed by a full wake-up, with a SystemVerilog
+monitor of READY, STROBE against every switch edge and the power-down
+outputs. The flow bench runs the stock OpenROAD flow on the logic for
+sky130hd with the slow and fast Liberty corners and a 5% derate; the routed
+block is 6,209 um2 of die at 39% utilisation.
+
+The planted faults and the rows that catch them are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/dac_polarity.patch | steering gate drives swapped, schematic and layout alike | function_tt |
+| tests/faults/pair_finger_swap.patch | two units of the input pair with their gates swapped in the layout | lvs (ossad_core) |
+| tests/faults/sar_inverted.patch | the SAR decision inverted in the RTL | logic_bench (201 failed checks) |
+| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_agreement (101% at tt on a patched copy); open, because signoff judges a fault only on a row that passes without it |
 
 The drawn cells are shown below, made by `make pictures` from the GDS that
 `make layout` writes (doc/ossad_opamp.png and doc/ossad_trimdac.png are
@@ -94,8 +119,10 @@ ossad_opamp.area_um2 and ossad_trimdac.area_um2 of
 
 ![ossad_trimdac](doc/ossad_trimdac.png)
 
-The wake plot below was made by `make sim` (wake bench at tt): the sampling
-capacitor against VIN, the DAC code during the search, and READY.
+The wake plot below was made by `make plots` from the wake bench at tt of the
+sign-off run above: the sampling capacitor against VIN, the DAC code during
+the search, and READY. The datasheet also shows the step and the loop gain
+against the model.
 
 ![wake-up at tt](doc/wake_tt.png)
 
@@ -104,17 +131,22 @@ capacitor against VIN, the DAC code during the search, and READY.
 ```
 make sim        # whole circuit at tt: wakes, trims, tracks; prints figures, writes build/sim/wake_tt.png
 make test       # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+make model      # build/model/ossad_buffer.osdi from model/ossad_buffer.va (OpenVAF)
 make layout     # build/gds/ossad_opamp.gds and build/gds/ossad_trimdac.gds
 make pictures   # doc/ossad_opamp.png and doc/ossad_trimdac.png from the GDS
+make plots      # doc/wake_tt.png, doc/step_tt.png and doc/loop_tt.png from the last signoff run
+make datasheet  # doc/characteristics.rst and doc/model_parameters.rst from the last signoff runs
+make yield      # model trim yield over 10,000 draws a corner, into doc/yield.rst and doc/yield.png
 make rings      # ring table: one enclosed ring of each size, Magic's W against the field solution
 make review     # design-review benches at every corner, written to doc/review.txt
 make crossings  # block benches at the five crossings, schematic and extracted core, into doc/
 ```
 
 `make` alone builds what the benches need: the Python environment in .venv
-(with the `klayout` package), the logic's d_cosim image (Icarus), its
-synthesised sky130_fd_sc_hd netlist (Yosys), and the GDS of the drawn core.
-The GDS is never committed.
+(with the `klayout` and `scipy` packages), the compiled model, the logic's
+d_cosim image (Icarus), its synthesised sky130_fd_sc_hd netlist (Yosys), and
+the GDS of the drawn core. The GDS is never committed. `make yield` is not
+part of CI; its last record is doc/yield.rst.
 
 ## 4 Sign-off
 
@@ -133,26 +165,36 @@ signoff checks no enclosed gate, tests/test_enclosed_gates.py reads both GDS
 files and fails on any NMOS gate without a hole, with no drain in its hole,
 or outside a p+ ring, and catches a planted rectangular NMOS in a copy.
 
+signoff/pending holds four items, each with its best figure and reason:
+model_agreement at ss_cold (20.16% against 20%, after three recorded
+attempts), the Miller-capacitor fault (judged only once model_agreement
+passes), poly.11 on the op-amp's enclosed gates, and the unverified MIM plate
+coupling in the op-amp's extraction. Every part of the specification is
+built.
+
 ## 5 Tests and run time
 
-`make test` runs the pytest suite (measurement functions, the tid command
-bench's netlist walk, the logic's directed Icarus benches, the netlist writer,
-the enclosed-gate check of the GDS, and a check that every inner net a bench
+`make test` runs the pytest suite (measurement functions, the model bench's
+fits and readers, the logic and flow benches' parsers, the tid command bench's
+netlist walk, the logic's directed Icarus benches, the netlist writer, the
+datasheet table, a few draws of the trim yield against known offsets, the
+enclosed-gate check of the GDS, and a check that every inner net a bench
 probes exists in the extracted netlists) and then `signoff run`, whole, on
-each configuration. .ci/run installs make, patch and python3-venv from Debian
-and numpy, klayout, pytest and matplotlib into .venv, and calls `make test`.
-It needs ngspice, Icarus, Yosys, Magic, Netgen, KLayout's deck, signoff and
+each configuration. .ci/run installs make, patch, python3-venv and g++ (for Verilator) from Debian
+and numpy, scipy, klayout, pytest and matplotlib into .venv, and calls
+`make test`. It needs ngspice, Icarus, Verilator, OpenVAF, Yosys, Magic,
+Netgen, KLayout's deck, OpenROAD with its flow in FLOW_HOME, signoff and
 sky130A under PDK_ROOT, as installed on the machine.
 
+One trap of the tools is worth knowing. d_cosim leaves its record of the
+outputs that it last sent uninitialised, so the first change of an output can
+be dropped. It was seen once in the yield run, where a worker runs many draws
+in one ngspice process (Verilator), and `make yield` runs ngspice with
+zero-filled allocation (MALLOC_PERTURB_=255) for that reason. The benches that
+run the logic in Icarus start one ngspice process a run; none of their runs
+showed it, but they do not guard against it.
+
 CPU and wall time, measured on this machine in one run of .ci/run on a clean
-clone with an empty HOME (8 cores), which ended SIGNOFF OPEN for both
-configurations and printed the pending list:
+clone with an empty HOME (8 cores):
 
-| Run | CPU time | Wall time |
-|---|---|---|
-| `signoff run signoff/ossad.toml`, whole (spec 1,594 s, faults 174 s) | not measured apart | 29.5 min |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.5 min |
-| .ci/run, all of it | 200 min | 30.3 min |
-
-Whole-circuit runs got slower once the core was extracted, because the DAC's
-68 diode units and the dummy devices of both cells are simulated one by one.
+CI_TIMES
