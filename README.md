@@ -47,8 +47,8 @@ Magic with capacitance; the reference, switches, latch and interface cells
 are schematics with junction areas and estimated wire loads. That mix is
 called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
-these sources (runs of 2026-12-23); both ended SIGNOFF OPEN, with the items of
-signoff/pending open (section 4). Offset rows are the worst of 10 fixed-seed
+these sources in the clean-clone CI run of section 5 (2026-12-23); both ended
+SIGNOFF OPEN, with the items of signoff/pending open (section 4). Offset rows are the worst of 10 fixed-seed
 mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). The datasheet, doc/datasheet.rst,
 gives the least, typical and greatest figure of every row.
@@ -197,4 +197,15 @@ showed it, but they do not guard against it.
 CPU and wall time, measured on this machine in one run of .ci/run on a clean
 clone with an empty HOME (8 cores):
 
-CI_TIMES
+| Run | CPU time | Wall time |
+|---|---|---|
+| `signoff run signoff/ossad.toml`, whole (spec 1,647 s, faults 546 s) | not measured apart | 36.6 min |
+| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.6 min |
+| .ci/run, all of it | 220 min | 37.9 min |
+
+That run (2026-12-23, ending 08:22 UTC) ended SIGNOFF OPEN for both
+configurations and printed the pending list. Its run folders made the
+datasheet's tables and plots. CI is over its 30-minute aim. The supply bench,
+now at reltol 1e-4, took about 20 minutes alone in a scratch run and sets the
+length of the spec check; the faults add 9 minutes, most of it the Miller
+fault's rerun of the model bench at three corners.
