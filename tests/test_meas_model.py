@@ -81,13 +81,25 @@ def test_trim_fit_rejects_reversed_dac():
 
 
 def test_trim_control_sets_every_bit():
-    text = model.trim_control()
+    text = model.trim_control(1.62)
     block = text.split("print offset_63")[0].split("print offset_32")[1]
-    assert all(f"alter vb{bit} dc = {{vdd}}" in block for bit in range(6))
+    assert all(f"alter vb{bit} dc = 1.62" in block for bit in range(6))
     first = text.split("print offset_0")[0]
     assert all(f"alter vb{bit} dc = 0" in first for bit in range(6))
     half = text.split("alter vhalf")[0].rsplit("print offset_63", 1)[1]
-    assert "alter vb5 dc = {vdd}" in half and "alter vb0 dc = 0" in half
+    assert "alter vb5 dc = 1.62" in half and "alter vb0 dc = 0" in half
+    assert "alter vhalf dc = 1.62" in text
+
+
+def test_read_params_round_trip(tmp_path):
+    path = tmp_path / "model_params.spice"
+    model.write_params(path, {"a0": 6125.4712, "q2": 1.0911684})
+    assert model.read_params(path, ("a0", "q2")) == {"a0": 6125.4712, "q2": 1.0911684}
+    with pytest.raises(MeasureError, match="no model_gbw"):
+        model.read_params(path, ("a0", "gbw"))
+    path.write_text(".param model_a0 = 6l25\n")
+    with pytest.raises(MeasureError, match="is '6l25'"):
+        model.read_params(path)
 
 
 # ------------------------------------------------------------------------------

@@ -42,7 +42,7 @@ def test_loop_plot_needs_the_fit(tmp_path):
     folder = model_folder(tmp_path, params=False)
     (folder / "model_params.spice").write_text(".param model_a0 = 6000\n")
     with pytest.raises(MeasureError, match="model_gbw"):
-        plot.read_params(folder / "model_params.spice")
+        model.read_params(folder / "model_params.spice", plot.LOOP_PARAMS)
     assert plot.main(["loop", str(folder), str(tmp_path / "loop.png")]) == 1
     assert not (tmp_path / "loop.png").exists()
 

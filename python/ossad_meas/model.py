@@ -78,22 +78,24 @@ def model_deck(name, header, pdk_root, params_file):
     return f"{title}\n.include {header}\n{rest}"
 
 
-def trim_control():
+def trim_control(vdd):
+    """Operating points at each trim code, then at code 32 with the half cell.
+
+    alter takes numbers only, so the bit sources are set to the supply's value.
+    """
+    def code_lines(code):
+        return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
+
     lines = []
     for code in TRIM_CODES:
-        lines += [f"alter vb{bit} dc = {'{vdd}' if code >> bit & 1 else 0}" for bit in range(BITS)]
+        lines += code_lines(code)
         lines += ["op", f"let offset_{code} = v(vout) - v(vin)", f"print offset_{code}"]
-    lines += [f"alter vb{bit} dc = {'{vdd}' if 32 >> bit & 1 else 0}" for bit in range(BITS)]
-    lines += ["alter vhalf dc = {vdd}", "op",
+    lines += code_lines(32)
+    lines += [f"alter vhalf dc = {vdd}", "op",
               "let offset_half = v(vout) - v(vin)", "print offset_half",
               "let supply_a = -i(vdda)", "print supply_a",
               "let s1_ohm = (v(vin) - v(swp)) / 1u", "print s1_ohm"]
     return "\n".join(lines) + "\n"
-
-
-def trim_deck_vdd(text, vdd):
-    # alter takes numbers only, so the supply is written in
-    return text.replace("{vdd}", f"{vdd}") if "alter vb" in text else text
 
 
 # ------------------------------------------------------------------------------
@@ -221,8 +223,8 @@ def parameters(folder, header, netlist, pdk_root, vdd):
     params_file = folder / "model_params.spice"
 
     # offset and trim, S1 and supply current
-    text = transistor_deck("trim.sp", header, netlist, pdk_root, control=trim_control())
-    trim = run(folder, "trim", trim_deck_vdd(text, vdd))
+    trim = run(folder, "trim", transistor_deck("trim.sp", header, netlist, pdk_root,
+                                               control=trim_control(vdd)))
     offsets = {code: printed(trim, f"offset_{code}", "trim") for code in TRIM_CODES}
     params = trim_fit(offsets, printed(trim, "offset_half", "trim"))
     params.update(vmid=0.4, vos_latch=0.0, ron=printed(trim, "s1_ohm", "trim"),
@@ -255,6 +257,20 @@ def parameters(folder, header, netlist, pdk_root, vdd):
 def write_params(path, params):
     lines = [f".param model_{name:<10s} = {value:.8g}" for name, value in params.items()]
     path.write_text("* model parameters fitted by ossad_meas.model\n" + "\n".join(lines) + "\n")
+
+
+def read_params(path, required=()):
+    """The model_* values of a parameter file, keyed without the prefix."""
+    params = {}
+    for match in re.finditer(r"^\.param\s+model_(\w+)\s*=\s*(\S+)", Path(path).read_text(), re.M):
+        try:
+            params[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: model_{match[1]} is '{match[2]}'") from None
+    missing = [name for name in required if name not in params]
+    if missing:
+        raise MeasureError(f"{path}: no model_{', model_'.join(missing)}")
+    return params
 
 
 def settling(folder, name):

@@ -2,7 +2,6 @@
 # plot.py : datasheet plots from bench run folders
 # ==============================================================================
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,10 +11,11 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from .measure import logic_level
-from .model import loop_data, loop_gain
+from .model import loop_data, loop_gain, read_params
 from .table import MeasureError, read_table
 
 BITS = ["b5", "b4", "b3", "b2", "b1", "b0"]
+LOOP_PARAMS = ("a0", "gbw", "f2", "q2")
 
 
 def dac_code(columns):
@@ -42,11 +42,7 @@ def plot_wake(columns, path):
     axes[2].plot(time, columns["ready"], linewidth=1)
     axes[2].set_ylabel("ready (V)")
     axes[2].set_xlabel("time (us)")
-
-    for axis in axes:
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path)
 
 
 def new_figure(rows, height):
@@ -86,22 +82,10 @@ def plot_step(transistor, model, path, edge_us=1.001, span_ns=400.0):
     finish(figure, axes, path)
 
 
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\.param model_(\w+)\s*=\s*(\S+)", line)
-        if match:
-            params[match[1]] = float(match[2])
-    missing = [name for name in ("a0", "gbw", "f2", "q2") if name not in params]
-    if missing:
-        raise MeasureError(f"{path}: no model_{', model_'.join(missing)}")
-    return params
-
-
 def plot_loop(folder, path):
     """Loop gain and phase of the transistors with the model's fit."""
     hz, gains = loop_data(Path(folder))
-    params = read_params(Path(folder) / "model_params.spice")
+    params = read_params(Path(folder) / "model_params.spice", LOOP_PARAMS)
     fitted = loop_gain(params["a0"], params["gbw"], params["f2"], params["q2"], hz)
     figure, axes = new_figure(2, 6)
     for name, curve in (("transistors", gains), ("model", fitted)):
