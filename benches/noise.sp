@@ -36,6 +36,11 @@ setplot noise1
 let spot_hz = real(frequency[100])
 let in_1mhz_nv = inoise_spectrum[100] * 1e9
 print spot_hz in_1mhz_nv
+let onoise = real(onoise_spectrum)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata noise.dat onoise
 setplot noise2
 let track_uv = onoise_total * 1e6
 print track_uv

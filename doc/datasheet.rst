@@ -46,7 +46,9 @@ the analog blocks are internal.
    * - VIN
      - input
      - 0.2 to 0.6 V
-     - pixel level, through the imager's output impedance
+     - pixel level, through the imager's output impedance; in TRACK it
+       loads the pixel with 0.62 to 0.74 pF below 100 kHz and over a 0.4 V
+       step, and 0.92 to 1.01 pF at 10 MHz (VIN capacitance bench, section 9)
    * - VCAL
      - input
      - 0.4 V
@@ -123,41 +125,30 @@ from EN rising) at which each begins.
      - all switches open, bias off
      - off
    * - WAKE
-     - 12
+     - 11
      - 2
      - INP at VCAL, INN at VOUT
      - on
-   * - RESET, bits 5 to 3
+   * - RESET, bits 5 to 0
      - 1 each
-     - 14, 18, 22
+     - 13, 17, 21, 25, 29, 33
      - INP at VCAL, INN at VOUT (trial code applied)
      - on
-   * - INTEGRATE, bits 5 to 3
+   * - INTEGRATE, bits 5 to 0
      - 3 each
-     - 15, 19, 23
-     - both at VCAL, loop open
-     - on
-   * - RESET, bits 2 to 0
-     - 2 each
-     - 26, 31, 36
-     - INP at VCAL, INN at VOUT
-     - on
-   * - INTEGRATE, bits 2 to 0
-     - 3 each
-     - 28, 33, 38
+     - 14, 18, 22, 26, 30, 34
      - both at VCAL, loop open
      - on
    * - TRACK
      - until EN = 0
-     - 41 (READY at 44)
+     - 37 (READY at 40)
      - INP at VIN, INN at VOUT
      - off
 
 The half cell subtracts half an LSB from every trial and is off in TRACK, so
-the search rounds to the nearest code. The last three bits get a two-cycle
-RESET, because their trial offsets are small against what the previous
-INTEGRATE leaves on VOUT. READY rises on the 44th rising CLK edge after EN
-rises, 4.3 to 4.4 us after EN, and the wake row of section 5 measures the time
+the search rounds to the nearest code. Every RESET is one cycle, which
+settles VOUT to VCAL plus the trial offset at every corner. READY rises on the
+40th rising CLK edge after EN, 3.9 to 4.0 us after EN, and the wake row of section 5 measures the time
 from EN to a settled output.
 
 5. Characteristics
@@ -173,9 +164,11 @@ each corner; the stretch rows gate nothing.
 
 .. include:: characteristics.rst
 
-The rows model_agreement (missed at ss_cold by 0.16%) and the DRC of the
-op-amp (the kit's poly.11 against enclosed gates) stand on signoff/pending
-with their reasons. Both are described in doc/failures.rst and the README.
+The DRC of the op-amp (the kit's poly.11 against enclosed gates) and the
+noise_200 stretch row stand on signoff/pending with their reasons, which the
+README repeats. The rows phase_margin_60, gain_margin_10, dc_gain_69 and
+noise_200 are the design's own stretch rows, all measured by double
+injection or on the extracted core.
 
 6. Curves
 =========
@@ -187,12 +180,17 @@ final value, with the +-0.4 mV band.
 
 .. image:: step_tt.png
 
-The loop gain at tt with the loop broken between OUT and S3, and the model's
-fit from 100 kHz to twice the unity-gain frequency, come from the same run. Above about 30 MHz the single-injection measurement reads the ratio of
-OUT's impedance to the switch side rather than the op-amp, and the step does
-not reach that band.
+The loop gain at tt and at ff_hot, measured by double injection with the
+loop broken between OUT and S3, and the model's fit from 100 kHz to twice the
+unity-gain frequency, come from the same run. The dashed line marks unity
+gain, where the phase margin is read, and the dotted line the -180 degree
+crossing, where the gain margin is read. Above about 100 MHz the loop gain
+levels out near gm1 Rz / 2, about 35 dB under unity, which the model does not
+carry and the step does not reach.
 
 .. image:: loop_tt.png
+
+.. image:: loop_ff_hot.png
 
 The wake-up at tt (wake bench of the same sign-off run, plotted by
 ``make plots``) shows the sampling capacitor against VIN, the DAC code during
@@ -265,13 +263,14 @@ says little about that step's DNL.
 
 .. image:: yield.png
 
-9. Noise
-========
+9. Noise and input capacitance
+==============================
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figures below are estimates from a .noise analysis in
-TRACK at code 32 (``signoff sim signoff/ossad.toml noise --corner C --at
-vin=0.4``, runs of 2026-12-23).
+TRACK at code 32 on the extracted core (``signoff sim signoff/ossad.toml noise
+--corner C --at vin=0.4`` in ``make review`` of 2026-12-23). The band is the
+range that holds the middle half of the output noise power.
 
 .. list-table::
    :header-rows: 1
@@ -281,23 +280,52 @@ vin=0.4``, runs of 2026-12-23).
      - ss_cold
      - ff_hot
    * - Input-referred density at 1 MHz (nV/rtHz)
-     - 22.5
-     - 22.3
-     - 22.3
+     - 23.7
+     - 22.7
+     - 24.2
    * - Output noise on the sampling capacitor, 10 Hz to 1 GHz (uV rms)
-     - 346
-     - 276
-     - 432
+     - 264
+     - 219
+     - 312
+   * - Band of the middle half of the power (MHz)
+     - 9.5 to 24.6
+     - 7.4 to 19.2
+     - 12.1 to 29.8
 
-The output noise is dominated by the band from 10 to 30 MHz, where the loop's
-gain margin of about 7 dB lifts the closed-loop response (53 nV/rtHz at
-10 MHz at ff_hot), and by the sampling network's kT/C (45 uV rms).
+The output noise is the op-amp's thermal noise integrated over the
+closed-loop bandwidth, plus the sampling network's kT/C (45 uV rms). It
+misses the design's 200 uV rms aim (noise_200), which a lower bandwidth would
+meet at the cost of settling.
 
 During the search the latch decides on VOUT - VCAL after 250 ns of
 integration. Taking the same input density over the noise bandwidth of a
-250 ns integrator (2 MHz) gives about 32 uV rms at the op-amp's input, under
-4% of the smallest LSB (0.78 mV at ss_cold). The latch's own noise, divided
+250 ns integrator (2 MHz) gives about 34 uV rms at the op-amp's input, under
+5% of the smallest LSB (0.74 mV at ss_cold). The latch's own noise, divided
 by the pre-gain, was not simulated.
+
+VIN's capacitance in TRACK is given below (benches/vincap.sp, VIN driven by an
+ideal source at 0.4 V, extracted core, same run). Below crossover the loop
+bootstraps the pair's gate, so the pixel mostly sees S1 and INP's wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Small-signal at 100 kHz (pF)
+     - 0.68
+     - 0.74
+     - 0.62
+   * - Small-signal at 10 MHz (pF)
+     - 0.99
+     - 1.01
+     - 0.92
+   * - Charge over a 0.2 to 0.6 V step, over 0.4 V (pF)
+     - 0.68
+     - 0.74
+     - 0.63
 
 10. Total dose
 ==============
@@ -329,7 +357,7 @@ flow's run (flow bench).
      - Area (um2)
      - Source
    * - ossad_opamp
-     - 16,720
+     - 15,216
      - drawn (ossad_opamp.area_um2 of signoff run signoff/ossad_core.toml)
    * - ossad_trimdac
      - 2,056
@@ -347,7 +375,7 @@ flow's run (flow bench).
      - 6,209
      - routed die at 39% utilisation (flow bench, 2026-12-23)
    * - Total
-     - about 28,900
+     - about 27,400
      - before top-level wiring
 
 .. image:: ossad_opamp.png

@@ -9,7 +9,9 @@ The plan was reviewed before design work. Each finding below states the
 failing case, its severity, the fix taken into the design and the test or run
 that covers it. Each figure names the command that made it and says whether it is on the
 schematic or the extracted core (op-amp and trim DAC drawn, the other blocks
-as schematics). Runs not done yet are marked "not run".
+as schematics). Runs not done yet are marked "not run". Rows R1 to R22 and C3
+give the figures of the design when each was closed; the loop rework of R23
+to R29 changed the op-amp, and sections 3 to 11 give its figures now.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +100,8 @@ as schematics). Runs not done yet are marked "not run".
    * - R9
      - WAKE left no time for the DAC gate line or for VOUT to reach VCAL.
      - medium
-     - WAKE of 12 cycles; the start-up row covers the DAC gate line.
+     - WAKE of 12 cycles, 11 since the loop of R24; the start-up row covers
+       the DAC gate line.
      - startup bench (bias_startup row): the gate line is within 5% in
        0.17 us at tt, 0.22 us at ss_cold and 0.13 us at ff_hot.
    * - R10
@@ -250,15 +253,22 @@ as schematics). Runs not done yet are marked "not run".
      - The wake and offset benches print VOUT - VCAL at the end of each
        RESET (reset1_mv to reset6_mv). On the extracted core at ff_hot the
        last RESET ended at 3.0 mV, more than that bit's trial offset can
-       give, so the last three bits now have a RESET of two cycles
-       (failure 18); the wake-up takes 0.3 us more.
+       give, so the last three bits had a RESET of two cycles
+       (failure 18). With the loop of R24 one cycle settles, so every RESET
+       is one cycle again and WAKE is 11 cycles: the wake-up is 3.93 us.
      - Wake bench at ff_hot, extracted core (``signoff sim
        signoff/ossad.toml wake --corner ff_hot``): bits 4 to 6 end RESET at
        0.12, 2.24 and 0.99 mV, against 4.9, 2.15 and 3.04 mV with one
        cycle; 2.24 mV lies within bit 5's trial offset of up to 2.5 LSB.
        Over the 30 runs of the offset bench in ``signoff run
        signoff/ossad.toml`` the last RESET ends within 1.02 mV.
-       tests/test_logic.py checks the new schedule.
+       Resized core, one cycle (wake bench on the extracted core at each
+       corner): bits 4 to 6 end RESET at -0.16, 1.77 and 0.83 mV at tt,
+       -0.22, 1.37 and 0.70 mV at ss_cold and -0.20, 2.19 and 1.00 mV at
+       ff_hot, within 0.03 mV of the same runs with two cycles. Bit 5's figure is
+       1.8 LSB at every corner, the trial code's own offset, so the 2.19 mV
+       at ff_hot is not an unsettled RESET. tests/test_logic.py checks the
+       schedule.
    * - C3
      - Cc at 5 pF lowers the pre-gain 1 + 2 pi GBW 250 ns to about 13.5 at
        ss_cold (gm1 250 uS), under the 21 of the residual budget.
@@ -269,6 +279,85 @@ as schematics). Runs not done yet are marked "not run".
        A longer INTEGRATE would restore it.
      - residual_offset row: 0.74 mV worst over 10 samples at each corner
        (``signoff run signoff/ossad.toml``).
+   * - R23
+     - The loop bench's single voltage injection assumed that the impedance
+       into S3 is far above the op-amp's output impedance. With the 300/3 um
+       pair behind S3 it was not, and the bench printed 66.9 degrees at
+       ff_hot and 0.6 V where double injection gives 49.1.
+     - high
+     - The loop bench injects a voltage and then a current at FBIN in one
+       deck and combines them by Middlebrook's formula (ossad_meas.loop),
+       and prints the gain margin and the closed-loop peaking beside the
+       phase margin. tests/test_meas_loop.py runs the bench's sources and
+       control block on a loop of known gain and catches a doubled current,
+       a reversed voltage source and a lost sign. The model is fitted to
+       this loop gain (section 10).
+     - Landed core: 49.1 to 69.9 degrees at the corners, 40.8 to 54.6 over
+       10 mismatch samples at ff_hot and 0.4 V, 2.9 dB of peaking
+       (section 3). Resized core: 64.5 degrees at ff_hot and 60.6 at the
+       worst crossing, no peaking at any corner or crossing, and
+       58.6 to 64.2 degrees over 10 mismatch samples at that crossing
+       (``make review``).
+       The single injection now reads 3 to 4 degrees high.
+   * - R24
+     - Rz of 2.9 kohm left a loop-gain floor near gm1 Rz / 2, about -5 dB,
+       so the gain margin was 5.3 to 9.3 dB and the step rang at 20 MHz.
+     - high
+     - Rz 1.5 kohm (l = 4 um), Cc 5.7 pF, a 150/3 um pair at 50 uA, load
+       rings a 3 L 3, CS stage 32 rings at 120 uA (section 8). Stretch rows
+       phase_margin_60, gain_margin_10 and dc_gain_69 in signoff/ossad.toml.
+     - Extracted core, every corner and crossing at 0.2, 0.4 and 0.6 V:
+       phase margin 60.6 degrees or more, gain margin 11.4 dB or more, DC
+       gain 69.2 dB or more (sections 3 and 4). Step 159.0 ns at ss_cold and
+       161.8 ns at the worst crossing, so settle_200 is met; the aim of
+       150 ns is missed by up to 12 ns.
+   * - R25
+     - LD1 carried 1,588 um2 of CS gate, more than Cc, and LD2 740 um2.
+     - medium
+     - Rings were taken off the CS stage and load at the same L and current
+       and the gain lost and the phase crossover gained were printed
+       (section 8). The CS stage keeps 32 rings for the gain at 0.2 V; the
+       second pole was raised by halving the pair's gate behind S3 and by
+       the 120 uA output stage instead.
+     - Trade table of section 8 (loop bench on the schematic).
+   * - R26
+     - A larger Cc lowers the search's pre-gain, and the yield model drew a
+       latch sigma of 1.48 mV where the latch bench gives 2.33 mV.
+     - medium
+     - The residual budget is taken again with each corner's pre-gain and
+       the latch bench's sigma (section 9). It stays under 1.5 mV, so
+       INTEGRATE keeps 3 cycles. ``make yield`` runs the latch bench over 30
+       samples at each corner and draws vos_latch from its sigma.
+     - Section 9 and doc/yield.rst (make yield of 2026-12-23).
+   * - R27
+     - The extraction's 213 fF from OUT to CCT might count the MIM's plates
+       twice.
+     - medium
+     - A lone MIM drawn with the core's function and extracted by Magic
+       (scripts/mim_lone.py) gives the same 84 aF/um2 over the plate, which
+       the kit's tech file applies through capm because capm lies after
+       metal4 in its plane order. ``make extract`` (scripts/extract_opamp.py)
+       extracts the op-amp with capm between metal3 and metal4, and
+       signoff simulates that netlist.
+     - Section 11. OUT to CCT is 2.8 fF; on the landed core the phase margin
+       at tt fell from 61.3 to 58.9 degrees. The pending item
+       extraction_mim is closed.
+   * - R28
+     - The crossings lacked ff at -40 C.
+     - low
+     - ff_cold_lv and ff_cold_hv (ff, -40 C, 1.62 and 1.98 V) added to
+       benches/crossings.toml and ``make crossings``.
+     - Section 4: 62.6 and 64.5 degrees, extracted core.
+   * - R29
+     - No input capacitance was given for VIN, and the noise came from the
+       peaking loop.
+     - low
+     - benches/vincap.sp measures VIN's capacitance in TRACK, small-signal
+       and over a 0.4 V step. The noise bench prints the total and the band
+       that holds the middle half of its power; noise_200 is a stretch row.
+     - Datasheet pin table and noise section (``make review``). The noise
+       is 219 to 312 uV rms, so noise_200 is missed and listed in
+       signoff/pending.
 
 2. Enclosed-gate rings
 ======================
@@ -295,45 +384,188 @@ ratio and the pair's operating point hold, but the devices on silicon may be
 narrower than simulated; the effect on the loop gain is given in R19. The
 schematic carries Magic's W and L so that LVS matches (R15).
 
-3. Loop gain and phase margin on the schematic
-==============================================
+3. Loop gain and phase margin by double injection
+=================================================
 
-The first cut and the resized op-amp were run with the loop bench at
-VIN = 0.2, 0.4 and 0.6 V at the three corners and the five crossings (section
-4), on the schematic. The lowest figures of each are given below; every
-figure is in doc/crossings_schematic.txt and in the loop lines of section 6.
+The loop bench breaks the loop between OUT and S3 (port FBIN of ossad_top),
+runs a voltage injection and then a current injection there, and combines
+them as T = (Tv Ti - 1)/(Tv + Ti + 2). It prints the DC gain, the unity-gain
+frequency, the phase margin (least over every 0 dB crossing), the gain margin
+(at the first -180 degree crossing above unity gain), the phase margin that
+the voltage injection alone gives (pm_single_deg), and three closed-loop
+peaks from a third AC run with the loop closed: VOUT/VIN (peak_db), INN/INP
+(peak_fb_db) and T/(1 + T) (peak_loop_db). VOUT/VIN also passes S1 and the
+pair's gate, and INN/INP carries the pair's common-mode path through the
+tail, so neither equals T/(1 + T) exactly. They are printed as an independent
+check: a loop with a margin of 60 degrees or more must not peak.
+
+The landed core (extracted by signoff's own Magic run, with the MIM plates
+counted twice, section 11) gave the figures below, worst over VIN = 0.2, 0.4
+and 0.6 V (``signoff sim signoff/ossad.toml loop --corner C`` and
+``signoff sim benches/crossings.toml loop --corner C --at vin=V`` with the
+op-amp schematic and layout of commit 6d209c7).
 
 .. list-table::
    :header-rows: 1
 
-   * - Op-amp
-     - Lowest loop gain
-     - Lowest phase margin
-     - Command
-   * - first cut (pair 300/1.5, Cc 4 pF, 80 uA output)
-     - 65.5 dB at ff, 85 C, 1.62 V, 0.2 V
-     - 58.1 deg at ff_hot, 0.4 V
-     - ``signoff sim`` of the loop bench on the first cut's sources at each
-       corner and crossing
-   * - resized (pair 300/3, rings 2.5/2.5, Cc 5 pF, 100 uA output)
-     - 69.5 dB at ff, 85 C, 1.62 V, 0.2 V
-     - 64.8 deg at ff, 85 C, 1.62 V, 0.6 V
-     - ``make crossings`` (schematic) and ``signoff sim signoff/ossad.toml
-       loop --schematic --corner C --at vin=V``
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - Unity gain (MHz)
+     - Peaking (dB)
+   * - tt
+     - 72.7
+     - 61.3 (0.6 V)
+     - 6.9
+     - 11.6
+     - 0.6
+   * - ss_cold
+     - 72.9
+     - 67.9 (0.6 V)
+     - 8.7
+     - 8.0
+     - 0.0
+   * - ff_hot
+     - 70.6
+     - 49.1 (0.6 V)
+     - 5.3
+     - 16.0
+     - 3.0
+   * - ss, -40 C, 1.98 V
+     - 73.5
+     - 64.2 (0.4 V)
+     - 7.7
+     - 11.8
+     - 0.6
+   * - ff, 85 C, 1.62 V
+     - 69.5
+     - 50.2 (0.6 V)
+     - 5.6
+     - 13.6
+     - 2.3
+   * - ss, 85 C, 1.62 V
+     - 71.9
+     - 63.5 (0.6 V)
+     - 6.7
+     - 9.5
+     - 0.7
+   * - ff, 85 C, 1.98 V, res and cap high
+     - 71.3
+     - 64.0 (0.4 V)
+     - 6.6
+     - 10.7
+     - 1.0
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 73.4
+     - 53.2 (0.6 V)
+     - 7.1
+     - 13.2
+     - 1.1
+   * - ff, -40 C, 1.62 V
+     - 72.9
+     - 56.2 (0.6 V)
+     - 7.4
+     - 12.5
+     - 0.4
+   * - ff, -40 C, 1.98 V
+     - 73.4
+     - 55.0 (0.4 V)
+     - 6.9
+     - 15.4
+     - 1.3
 
-The loop bench over 10 mismatch samples at its worst point, ff, 85 C,
-1.62 V (``signoff sim benches/crossings.toml loop --corner ff_hot_lv --at
-vin=V --samples 10``, with and without --schematic), gives 69.0 to 70.0 dB
-at 0.2 V on the schematic and 69.1 to 69.9 dB on the extracted core, and
-63.7 to 65.4 degrees at 0.6 V on the schematic and 62.6 to 64.9 degrees on
-the extracted core. At ff_hot, the worst sign-off corner, ``make review``
-gives 70.2 to 70.9 dB at 0.2 V and 64.1 to 68.4 degrees at 0.6 V on the
-extracted core (section 6).
+Over 10 mismatch samples at ff_hot and 0.4 V (``--samples 10``) the landed
+core gave 40.8 to 54.6 degrees, 4.3 to 6.5 dB of gain margin and 1.1 to
+5.2 dB of peaking.
+
+The resized op-amp (sections 8 and 11) gives the figures below on the core
+extracted by ``make extract``, from the same commands (corners from
+``signoff sim signoff/ossad.toml loop --corner C``, crossings from
+``make crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - Unity gain (MHz)
+     - Peaking (dB)
+   * - tt
+     - 73.3
+     - 68.8 (0.6 V)
+     - 12.9
+     - 8.3
+     - 0.0
+   * - ss_cold
+     - 74.0
+     - 69.9 (0.6 V)
+     - 14.4
+     - 6.4
+     - 0.0
+   * - ff_hot
+     - 70.4
+     - 64.5 (0.6 V)
+     - 11.4
+     - 10.8
+     - 0.0
+   * - ss, -40 C, 1.98 V
+     - 74.5
+     - 73.3 (0.2 V)
+     - 13.7
+     - 8.0
+     - 0.0
+   * - ff, 85 C, 1.62 V
+     - 69.2
+     - 62.4 (0.6 V)
+     - 11.4
+     - 9.7
+     - 0.0
+   * - ss, 85 C, 1.62 V
+     - 72.3
+     - 71.3 (0.6 V)
+     - 12.8
+     - 6.5
+     - 0.0
+   * - ff, 85 C, 1.98 V, res and cap high
+     - 71.6
+     - 74.3 (0.2 V)
+     - 13.1
+     - 6.9
+     - 0.0
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 74.2
+     - 60.6 (0.6 V)
+     - 12.3
+     - 10.3
+     - 0.0
+   * - ff, -40 C, 1.62 V
+     - 73.5
+     - 62.6 (0.6 V)
+     - 12.7
+     - 9.6
+     - 0.0
+   * - ff, -40 C, 1.98 V
+     - 74.1
+     - 64.5 (0.6 V)
+     - 12.6
+     - 11.2
+     - 0.0
+
+The DC gain is lowest at 0.2 V and the margins at 0.6 V everywhere. Over 10
+mismatch samples at the worst point, ss, -40 C, 1.62 V, res and cap low
+(``make review``), the phase margin is 60.5 to 64.2 degrees at 0.2 V,
+60.0 to 63.6 at 0.4 V and 58.6 to 61.4 at 0.6 V, and the gain margin
+11.2 dB or more. At ff_hot the same run gives 63.4 to 66.2 degrees. The voltage injection
+alone now reads 3 to 4 degrees high, against 11 to 18 before, because the
+pair's gate behind S3 is half as large.
 
 4. Crossings
 ============
 
-The shortest bench of each block was run at the five crossings that the
+The shortest bench of each block was run at the seven crossings that the
 ranges allow, with ``make crossings`` (benches/crossings.toml): loop at 0.2,
 0.4 and 0.6 V, step, startup, span and latch, once on the schematic and once
 on the extracted core. The lowest or highest figure of each bench is given
@@ -346,50 +578,75 @@ doc/crossings_extracted.txt.
    * - Crossing
      - Loop gain, lowest (dB)
      - Phase margin, lowest (deg)
+     - Gain margin, lowest (dB)
      - Settling (ns)
      - Start-up (us)
      - Span (mV)
      - Latch resolve (ns)
    * - ss, -40 C, 1.98 V
-     - 73.4 / 73.5
-     - 80.3 / 79.3
-     - 215.8 / 199.8
-     - 0.195 / 0.205
-     - 23.9 / 23.9
+     - 74.5 / 74.5
+     - 75.2 / 73.3
+     - 14.4 / 13.7
+     - 157.4 / 154.0
+     - 0.206
+     - 22.7
      - 1.43
    * - ff, 85 C, 1.62 V
-     - 69.5 / 69.5
-     - 64.8 / 64.3
-     - 180.1 / 189.7
-     - 0.180 / 0.190
-     - 37.0 / 37.0
+     - 69.2 / 69.2
+     - 64.4 / 62.4
+     - 11.8 / 11.4
+     - 86.1 / 96.5
+     - 0.190
+     - 38.5
      - 1.91
    * - ss, 85 C, 1.62 V
-     - 71.9 / 71.9
-     - 77.4 / 76.3
-     - 232.3 / 202.4
-     - 0.212 / 0.228
-     - 33.4 / 33.4
+     - 72.3 / 72.3
+     - 73.2 / 71.3
+     - 13.3 / 12.8
+     - 162.6 / 153.4
+     - 0.227
+     - 33.2
      - 3.01
    * - ff, 85 C, 1.98 V, res and cap high
-     - 71.3 / 71.3
-     - 80.3 / 79.4
-     - 218.9 / 231.3
-     - 0.156 / 0.159
-     - 33.4 / 33.4
+     - 71.6 / 71.6
+     - 76.0 / 74.3
+     - 13.5 / 13.1
+     - 165.9 / 161.8
+     - 0.160
+     - 33.3
      - 1.10
    * - ss, -40 C, 1.62 V, res and cap low
-     - 73.4 / 73.4
-     - 65.8 / 65.1
-     - 171.0 / 165.4
-     - 0.217 / 0.234
-     - 25.8 / 25.8
+     - 74.2 / 74.2
+     - 62.7 / 60.6
+     - 12.9 / 12.3
+     - 97.1 / 120.9
+     - 0.235
+     - 25.5
      - 3.54
+   * - ff, -40 C, 1.62 V
+     - 73.5 / 73.5
+     - 64.6 / 62.6
+     - 13.2 / 12.7
+     - 101.8 / 103.3
+     - 0.217
+     - 26.4
+     - 2.79
+   * - ff, -40 C, 1.98 V
+     - 74.1 / 74.1
+     - 66.5 / 64.5
+     - 13.1 / 12.6
+     - 87.3 / 88.2
+     - 0.170
+     - 25.5
+     - 1.00
 
-Each pair of figures is schematic / extracted core. The latch is a schematic
-block, so it has one figure; its offset without mismatch stays within
-0.1 mV at every crossing. The first cut, run the same way before the resize,
-gave 65.5 dB at ff, 85 C, 1.62 V and 0.2 V (failure 12).
+Each pair of figures is schematic / extracted core; start-up and span are
+extracted, and the latch is a schematic block. The settling at ss, -40 C,
+1.62 V with low passives carries an overshoot of 11.8 mV after slewing, which
+the step bench prints as ring_mv; it is back in the band within 121 ns. The
+first op-amp, run the same way, gave 65.5 dB at ff, 85 C, 1.62 V and 0.2 V
+(failure 12), and the landed op-amp settled in up to 231 ns at ff, 85 C,
+1.98 V with high passives.
 
 No block stops working at a crossing and no row is missed, so no crossing was
 added as a corner of signoff/ossad.toml.
@@ -399,8 +656,9 @@ added as a corner of signoff/ossad.toml.
 
 The loop and step benches were run on the schematic (``signoff sim
 signoff/ossad.toml BENCH --schematic --corner C``) and on the extracted core
-(the same without --schematic). The op-amp schematic carries no estimated
-wire loads, because the extraction gives the real ones.
+(the same without --schematic, with the netlist of ``make extract``). The
+op-amp schematic carries no estimated wire loads, because the extraction
+gives the real ones.
 
 .. list-table::
    :header-rows: 1
@@ -411,41 +669,315 @@ wire loads, because the extraction gives the real ones.
      - Settling, schematic
      - Settling, extracted
    * - tt
-     - 75.7 deg
-     - 74.8 deg
-     - 175.4 ns
-     - 170.1 ns
+     - 70.8 deg
+     - 68.8 deg
+     - 116.0 ns
+     - 114.8 ns
    * - ss_cold
-     - 78.2 deg
-     - 77.2 deg
-     - 224.1 ns
-     - 240.3 ns
+     - 71.7 deg
+     - 69.9 deg
+     - 164.5 ns
+     - 159.0 ns
    * - ff_hot
-     - 67.4 deg
-     - 66.9 deg
-     - 178.1 ns
-     - 187.6 ns
+     - 66.6 deg
+     - 64.5 deg
+     - 81.1 ns
+     - 84.5 ns
 
 The phase margins are the lowest over VIN = 0.2, 0.4 and 0.6 V. Extraction
-costs about 1 degree and up to 16 ns of settling at ss_cold, where the
-Cc to OUT wiring and the LD1 routing add capacitance.
+costs about 2 degrees, and changes the settling by less than 6 ns. Before
+the resize it cost about 1 degree on signoff's own extraction, which counted
+the MIM's plates twice and so added 4% to Cc (section 11).
 
 6. Operating point at the input range ends
 ==========================================
 
 The lines below were printed by ``make review``: the headroom bench on the
 schematic (op-amp in TRACK at code 32, voltages in mV, currents in uA,
-conductances in uS), the span bench on the extracted DAC, the latch block
-bench over 30 mismatch samples, and the loop bench over 10 samples at ff_hot.
+conductances in uS), the span, noise and VIN capacitance benches on the
+extracted core, the latch block bench over 30 mismatch samples, and the loop
+bench over 10 samples at ff_hot and at ss, -40 C, 1.62 V with low passives.
 
 .. include:: review.txt
    :literal:
 
-7. Runs not done yet
-====================
+7. Noise and VIN capacitance
+============================
 
-The published enclosed-gate model was not read
-(R19). Antenna and density rules were not run on the drawn cells, which
-signoff notes. The extracted op-amp holds 213 fF from OUT to CCT over the
-MIM, which may count the plates a second time beside the MIM device; that was
-not checked, and it is listed in signoff/pending.
+The noise bench (.noise in TRACK at code 32, VIN = 0.4 V, extracted core)
+and the VIN capacitance bench (benches/vincap.sp, VIN driven by an ideal
+source) were run by ``make review``. The noise band is the range that holds
+the middle half of the output noise power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output noise (uV rms)
+     - Middle half of the power (MHz)
+     - VIN capacitance at 100 kHz (pF)
+     - At 10 MHz (pF)
+     - Over a 0.4 V step (pF)
+   * - tt
+     - 264
+     - 9.5 to 24.6
+     - 0.68
+     - 0.99
+     - 0.68 up, 0.69 down
+   * - ss_cold
+     - 219
+     - 7.4 to 19.2
+     - 0.74
+     - 1.01
+     - 0.74 up, 0.76 down
+   * - ff_hot
+     - 312
+     - 12.1 to 29.8
+     - 0.62
+     - 0.92
+     - 0.63 up, 0.63 down
+
+The landed core gave 346 to 432 uV rms, most of it from the peaking between
+10 and 30 MHz. With the peaking gone the noise still lies around the
+closed-loop bandwidth, where the op-amp's input-referred 23 nV/rtHz
+(thermal noise of the pair and load) is integrated up to about 1.6 times
+the unity-gain frequency. Reaching 200 uV rms would need a lower bandwidth
+or more pair and load transconductance for the same bandwidth, and both work
+against settling, so the stretch row noise_200 is missed and listed in
+signoff/pending with these figures. Below crossover the loop bootstraps the
+pair's gate, so VIN sees about 0.7 pF (S1, INP's wiring and what is left of
+the gate); near crossover the bootstrap fades and it rises to 1 pF.
+
+8. Loop proportions
+===================
+
+Each line below is the loop bench on the schematic at ff, 85 C, 1.62 V, the
+crossing where the DC gain and the gain margin are lowest, with rings taken
+off the CS stage or the load of the final op-amp at the same ring size and
+current (``signoff sim benches/crossings.toml loop --schematic --corner
+ff_hot_lv --at vin=V`` on edited copies of spice/ossad_opamp.spice). The gain
+is at VIN = 0.2 V, the phase crossover and unity gain at 0.6 V, and the
+margins are the lowest over the three levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CS rings
+     - Load rings each
+     - DC gain (dB)
+     - -180 degrees at (MHz)
+     - Unity gain (MHz)
+     - Gain margin (dB)
+     - Phase margin (deg)
+   * - 32
+     - 6
+     - 69.21
+     - 32.9
+     - 9.61
+     - 11.81
+     - 64.33
+   * - 28
+     - 6
+     - 68.63
+     - 34.7
+     - 9.68
+     - 12.11
+     - 65.62
+   * - 24
+     - 6
+     - 67.84
+     - 36.9
+     - 9.75
+     - 12.46
+     - 66.91
+   * - 20
+     - 6
+     - 66.71
+     - 39.4
+     - 9.80
+     - 12.90
+     - 68.16
+   * - 32
+     - 8
+     - 68.89
+     - 32.4
+     - 9.42
+     - 12.37
+     - 62.63
+   * - 32
+     - 5
+     - 69.40
+     - 33.3
+     - 9.71
+     - 11.54
+     - 65.32
+   * - 32
+     - 4
+     - 69.62
+     - 33.8
+     - 9.79
+     - 11.29
+     - 66.42
+
+Each CS ring taken off raises the phase crossover by about 0.5 MHz and costs
+about 0.2 dB of gain at 0.2 V, where the stage is close to leaving
+saturation, so the CS stage keeps the 32 rings that hold 69 dB. Fewer load
+rings help the phase margin but cost gain margin, and six keep the load's
+mismatch area. The rest of the margin came from the proportions below,
+reached in this order (schematic, worst over ff_hot and ff, 85 C, 1.62 V,
+and over every corner and crossing where marked; settling at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - DC gain (dB)
+     - Settling (ns)
+   * - landed op-amp (Rz 2.9 kohm, Cc 5 pF, pair 300/3 at 40 uA)
+     - 49.2
+     - 5.5
+     - 69.5
+     - 224
+   * - Rz 1.45 kohm, Cc 6 pF (every corner)
+     - 57.7
+     - 10.2
+     - 69.5
+     - not run
+   * - and CS 24 rings, load 5 rings (every corner)
+     - 61.6
+     - 10.3
+     - 68.95
+     - 210
+   * - and pair 150/3 at 60 uA, load a 3 L 3, CS 28 rings
+     - 62.2
+     - 10.9
+     - 69.3
+     - 150
+   * - and CS 32 rings at 120 uA (every corner)
+     - 62.3
+     - 10.8
+     - 69.1
+     - 158
+   * - and tail 50 uA, Cc 5.7 pF: final (every corner)
+     - 62.5
+     - 11.8
+     - 69.2
+     - 164
+
+The 60 uA tail was given up because it took the trim span at ss_cold to
+20.05 mV against the 20 mV row (failure 25). Shorter rings (L = 2 um) for the
+CS stage and load cost 2.7 dB of gain at every level (failure 24). The
+active current is 249 uA at tt against 218 uA before (supply bench), within
+the 400 uA row.
+
+9. Residual offset budget
+=========================
+
+The latch decides on VOUT - VCAL after 250 ns of INTEGRATE, so its offset is
+divided by the pre-gain 1 + 2 pi GBW 250 ns. The budget below takes the
+model bench's gain-bandwidth and LSB at each corner and the latch bench's
+sigma over 30 mismatch samples (both from ``make yield`` of 2026-12-23), with
+the other terms of the plan unchanged (DNL 0.15 mV, kickback 0.05 mV, input
+level 0.20 mV, switches, leakage and RESET 0.08 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GBW (MHz)
+     - Pre-gain
+     - Latch sigma (mV)
+     - 3 sigma over pre-gain (mV)
+     - Half LSB (mV)
+     - Sum (mV)
+   * - tt
+     - 8.20
+     - 13.9
+     - 1.60
+     - 0.35
+     - 0.48
+     - 1.31
+   * - ss_cold
+     - 6.35
+     - 11.0
+     - 1.27
+     - 0.35
+     - 0.37
+     - 1.20
+   * - ff_hot
+     - 10.73
+     - 17.9
+     - 2.33
+     - 0.39
+     - 0.60
+     - 1.47
+
+The sum stays under the 1.5 mV limit at every corner, so INTEGRATE keeps 3
+cycles; a fourth cycle would add 0.6 us to a wake-up of 3.93 us. The pre-gain
+is lower than the plan's 21 at every corner, and the latch's share is about
+twice the plan's 0.21 mV, which the slack of the half LSB at tt and ss_cold
+covers. The DNL term assumes units matched to 1%; the drawn units match to
+about 3% (R21), which the yield run draws.
+
+10. Model fit
+=============
+
+The model bench fits the Verilog-A model's gain-bandwidth and pole pair to
+the double-injection loop gain from 100 kHz to twice the unity-gain
+frequency. In the ``make yield`` model run the fit's RMS log error is 0.003
+at tt, 0.002 at ss_cold and 0.006 at ff_hot, and the model's step settles
+within 5.5%, 8.9% and 3.4% of the extracted core's (model_agreement met at
+every corner, against 20.16% at ss_cold before). The ringing tail that the
+old loop gave is gone, so a linear pole pair carries the step.
+
+A model fitted to the loop gain follows the circuit it was fitted to, so
+with the Miller capacitor at half its value (tests/faults/miller_half.patch)
+model_agreement stays within 16.5% on the schematic (4.4%, 16.5% and 3.9% at
+tt, ss_cold and ff_hot; ``signoff sim signoff/ossad.toml model --schematic``
+on a patched copy). That fault is caught by the phase_margin row instead,
+30.5 degrees at ff_hot on the extracted core, and the configuration now
+names that row.
+
+11. Miller capacitor extraction
+===============================
+
+scripts/mim_lone.py draws a lone cap_mim_m3_1 with pmos.mim_cap, the core's
+function, extracts it with the commands of signoff's extraction, and
+simulates the extracted netlist against the kit's device
+(``.venv/bin/python scripts/mim_lone.py 50 55``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side (um)
+     - Kit device, tt (fF)
+     - Extracted TOP to BOT beside the device (fF)
+     - With capm between metal3 and metal4 (fF)
+   * - 50
+     - 5030
+     - 212.6
+     - 2.7
+   * - 55
+     - 6083
+     - 256.9
+     - 3.0
+
+The extra capacitance fits 84.04 aF/um2 of met4 plate, which is the kit
+tech file's met4-over-met3 overlap (84.03). The tech file places capm on a
+plane after metal4, so the overlap is counted through the MIM, whose device
+already carries it. The op-amp is now extracted by ``make extract``
+(scripts/extract_opamp.py) with a copy of the tech file whose only change is
+the plane order, and signoff simulates that netlist. OUT to CCT is 2.8 fF,
+the devices are the same as with the kit's order, and the wiring is 1,212 fF
+against 1,451 fF. The pending item extraction_mim is closed.
+
+12. Runs not done yet
+=====================
+
+The published enclosed-gate model was not read (R19). Antenna and density
+rules were not run on the drawn cells, which signoff notes. The noise_200
+stretch row is missed (section 7) and no design change was tried for it. The
+reference, switches and latch are still schematics, so the crossings and the
+sign-off run carry their estimated wire loads only.

@@ -205,3 +205,65 @@ sets 1e-4, and its time limit is 30 minutes. Synthesis also puts a kit clock
 buffer (clkbuf_4) before the flops, where the flow builds its clock tree, and
 the netlist writer now fails on any net that no cell drives, which a first
 try at that buffer left behind.
+
+21. Phase margin overstated by a single voltage injection
+=========================================================
+
+The loop bench broke the loop between OUT and S3 and took the loop gain as
+-V(OUT)/V(FBIN) with one voltage source in the break. That ratio is the loop
+gain only where the impedance into S3 is far above the op-amp's output
+impedance. Behind S3 sat the 300/3 um pair's gate, and near 10 MHz the two
+impedances were comparable, so the bench printed 66.9 degrees at ff_hot and
+VIN = 0.6 V where the loop had 49.1 (extracted core). The same loop gave
+2.9 dB of closed-loop peaking and a ringing step. The bench now injects a
+voltage and then a current at the break and combines them by Middlebrook's
+formula, T = (Tv Ti - 1)/(Tv + Ti + 2). tests/test_meas_loop.py runs the
+bench's own sources and control block on a loop of known gain with
+impedance on both sides of the break, and shows that a doubled current, a
+reversed voltage source or a lost sign in the bench is caught.
+
+22. Miller capacitor counted twice by the extraction
+====================================================
+
+The extracted op-amp held 213 fF from OUT to CCT beside the 5 pF MIM device.
+A lone MIM drawn with the same function (scripts/mim_lone.py) gave the same
+figure, 84 aF/um2 over the met4 plate. The kit's Magic tech file puts the
+capm plane after metal4 in its plane order, so its met4-over-met3 overlap
+rule is applied through the MIM, whose device already carries that
+capacitance. The project now extracts the op-amp itself (make extract,
+scripts/extract_opamp.py) with a copy of the tech file in which capm lies
+between metal3 and metal4, and signoff simulates that netlist. OUT to CCT is
+now 2.8 fF. On the landed core this took the phase margin at tt from 61.3 to
+58.9 degrees.
+
+23. Loop gain floor above crossover
+===================================
+
+With Rz at about 2.9 kohm, Cc is a short above the zero and half the pair's
+signal current reaches OUT through Rz, so the loop gain stopped falling near
+gm1 Rz / 2, about -5 dB. The gain margin was 5.3 dB at ff_hot, the phase
+crossed -180 degrees at 1.6 to 2.4 times the unity-gain frequency, and the
+step rang at about 20 MHz, which was the slow tail behind failure 19 and most
+of the output noise. LD1 also carried 1,588 um2 of CS gate, more than Cc.
+Rz is now 1.5 kohm (l = 4 um), the CS stage and load were resized (failure
+24), and the gain margin is over 10 dB at every corner and crossing.
+
+24. Gain lost at VOUT = 0.2 V as rings came off the CS stage
+============================================================
+
+Taking the CS stage from 30 to 15 or 20 rings at the same current raised
+LD1's second pole, but the stage then runs at a higher current density, its
+saturation voltage rises, and at VOUT = 0.2 V its output conductance cut
+the DC gain at ff, 85 C, 1.62 V to 66.2 and 68.2 dB (loop bench on the
+schematic). A 2 um ring length for the CS stage and load cost 2.7 dB at
+every input level. The CS stage is now 32 rings at 120 uA, the least that
+keeps 69 dB there, and the second pole was raised instead by the smaller
+pair on OUT and the output current (trade table in the design review).
+
+25. Trim span at its limit with a 60 uA tail
+============================================
+
+A tail of six units settled the step in 158 ns at ss_cold but raised the
+pair's gm at ss_cold, and the span bench gave 20.05 mV there against the
+20 mV row (schematic). The tail is five units, which gives 23.0 mV and
+settles in 164 ns at ss_cold on the schematic.

@@ -282,20 +282,30 @@ def vssa_exit(cell, array, cx):
 
 
 def latchup_strips(columns, size, rows):
-    """Tap strips that keep every diffusion within 15 um of a tap contact (LU.2)."""
+    """Tap strips that keep every diffusion within 15 um of a tap contact (LU.2).
+
+    The strips are placed symmetrically about the middle of the row, so that a
+    common-centroid pattern keeps its centroid with the strips' offsets.
+    """
     height = rows * size + (rows - 1) * ROW_GAP
     if height < 27.0:
         return ()
     per_block = max(1, int((27.0 + COLUMN_GAP) // (size + COLUMN_GAP)))
     blocks = -(-columns // per_block)
-    return tuple(round(k * columns / blocks) - 1 for k in range(1, blocks))
+    if blocks % 2 == 0 and columns % 2:
+        blocks += 1
+    left = [math.floor(k * columns / blocks + 0.5) for k in range(1, blocks // 2 + 1)]
+    edges = sorted(set(left + [columns - edge for edge in left]))
+    widths = [b - a for a, b in zip([0] + edges, edges + [columns])]
+    assert max(widths) <= per_block, widths
+    return tuple(edge - 1 for edge in edges)
 
 
 # ==============================================================================
 # Op-amp NMOS groups
 # ==============================================================================
-def cs_stage(cell, x, y, rings, inner, length, rows=5):
-    """XM6: drain OUT, gate LD1, source VSSA."""
+def cs_stage(cell, x, y, rings, inner, length, rows=5, out_row=-1):
+    """XM6: drain OUT, gate LD1, source VSSA. OUT is strapped on met3 over row out_row."""
     columns = rings // rows
     assert columns * rows == rings
     size = ring_size(inner, length)
@@ -312,11 +322,11 @@ def cs_stage(cell, x, y, rings, inner, length, rows=5):
     rect(cell, "met2", spine - 0.16, y1, spine + 0.16, gys[-1] + 0.145)
     label(cell, "met2", "LD1", spine, y1 + 0.1)
 
-    # OUT: every column up to the top edge, strapped over the top row
-    strap(cell, xs[0] - 0.2, xs[-1] + 0.2, ys[-1])
+    # OUT: every column up to the top edge, strapped over one row
+    strap(cell, xs[0] - 0.2, xs[-1] + 0.2, ys[out_row])
     for column in range(columns):
         width = column_line(cell, array, column, ys[0], y2)
-        via2(cell, xs[column], ys[-1], width)
+        via2(cell, xs[column], ys[out_row], width)
     label(cell, "met2", "OUT", xs[0], y2 - 0.1)
 
     array["exits"] = {"LD1": ("met2", spine, y1), "OUT": ("met2", xs[0], y2),

@@ -17,32 +17,39 @@ from trimdac import dac_map, dac_placement, trimdac
 # ------------------------------------------------------------------------------
 # Device plan
 # ------------------------------------------------------------------------------
-# Seven rings a device leave the centre of the load's 3 x 5 grid to a dummy. Its pattern puts
-# both centroids exactly on the centre ring, with the latch-up tap strips' offsets counted.
+# Six rings a device and three dummies fill the load's 3 x 5 grid, the dummies
+# on its centre column. Each device's rings are point-symmetric about the centre
+# ring and the latch-up tap strips are placed symmetrically, so both centroids
+# fall exactly on that ring.
 PAIR_PATTERN = "ABBAABBAAB"                       # row 1 units, row 2 is the complement
-LOAD_PATTERN = ("AABBA", "BBDAB", "ABABA")        # rows bottom up, D a dummy
-LOAD_RINGS   = 7
-NMOS_INNER   = 2.5
-NMOS_LENGTH  = 2.5
-CS_RINGS     = 30
-PAIR_WIDTH   = 15.0
+LOAD_PATTERN = ("ABDAB", "BADAB", "BADBA")        # rows bottom up, D a dummy
+LOAD_RINGS   = 6
+LOAD_INNER   = 3.0
+LOAD_LENGTH  = 3.0
+CS_RINGS     = 32
+CS_ROWS      = 8
+CS_INNER     = 2.5
+CS_LENGTH    = 2.5
+PAIR_WIDTH   = 7.5
 PAIR_LENGTH  = 3.0
-CC_SIDE      = 50.0
+TAIL_UNITS   = 5
+OUT_UNITS    = 12
+CC_SIDE      = 53.4
 RZ_WIDTH     = 1.0
-RZ_LENGTH    = 8.0
+RZ_LENGTH    = 4.0
 
 # ------------------------------------------------------------------------------
 # Floorplan (um, lower-left corners)
 # ------------------------------------------------------------------------------
-PAIR_AT       = (3.0, 48.0)      # n-well
-LOAD_AT       = (12.08, 0.0)     # guard ring, centre column under the pair's centre
-CS_AT         = (78.0, 0.0)
-MIRROR_X      = 90.5             # n-well, top aligned with the pair's
+PAIR_AT       = (3.0, 58.5)      # n-well
+LOAD_AT       = (6.27, 3.0)      # guard ring, centre column under the pair's centre
+CS_AT         = (87.5, 0.0)
+CC_AT         = (126.8, 0.2)     # capm
+MIRROR_X      = 127.3            # n-well above Cc, top aligned with the pair's
 MIRROR_HEIGHT = 30.15
-ENABLE_AT     = (112.0, 47.0)
-RZ_AT         = (131.0, 45.8)    # poly
-CC_AT         = (138.0, 5.0)     # capm
-LD1_Y         = 46.3             # LD1 run above the CS stage
+ENABLE_AT     = (96.0, 73.4)
+RZ_AT         = (110.0, 72.0)    # poly
+LD1_Y         = 72.6             # LD1 run above the CS stage
 
 
 # ==============================================================================
@@ -133,17 +140,18 @@ def input_pair(cell, x, y, pattern=PAIR_PATTERN, width=15.0, length=3.0, gap=0.5
 # ==============================================================================
 # Bias mirrors, output source and enable PMOS
 # ==============================================================================
-def pmos_mirrors(cell, x, y, width=20.0, length=1.0, out_length=1.0, gap=0.5, outputs=10):
+def pmos_mirrors(cell, x, y, width=20.0, length=1.0, out_length=1.0, gap=0.5, tails=4,
+                 outputs=10):
     """Units of width / length as two fingers sharing a drain, sources at VDDA.
 
-    Row 1: XM5A XM5B XM8 XM5C XM5D, then XMIP and XMPEN to its right. Row 2: the
-    XM7 units at out_length. Dummies at both row ends. Gates leave on the outer
-    sides, drains into a channel between the rows. (x, y) is the lower-left
-    corner of the n-well. Returns the well box and one box a net: IBIAS on met3,
-    TAIL, OUT, EN, ENB and VDDA (bottom rail) on met2.
+    Row 1: the XM5 units with XM8 among them near the middle, then XMIP and XMPEN
+    to its right. Row 2: the XM7 units at out_length. Dummies at both row ends.
+    Gates leave on the outer sides, drains into a channel between the rows. (x, y)
+    is the lower-left corner of the n-well. Returns the well box and one box a net:
+    IBIAS on met3, TAIL, OUT, EN, ENB and VDDA (bottom rail) on met2.
     """
     half = width / 2
-    tail_units = ["TAIL", "TAIL", "IBIAS", "TAIL", "TAIL"]
+    tail_units = ["TAIL"] * (tails // 2) + ["IBIAS"] + ["TAIL"] * (tails - tails // 2)
     out_units = ["OUT"] * outputs
 
     # Vertical plan, bottom up
@@ -160,7 +168,8 @@ def pmos_mirrors(cell, x, y, width=20.0, length=1.0, out_length=1.0, gap=0.5, ou
     vdda1, tail, ibias, middle, out, vdda2 = channel
 
     left = snap(inner_left + MARGIN)
-    rows = [pmos_row(cell, left, row1, "d" + "G" * 10 + "d", half, length, False, gap, "bottom"),
+    rows = [pmos_row(cell, left, row1, "d" + "G" * 2 * len(tail_units) + "d", half, length, False,
+                     gap, "bottom"),
             pmos_row(cell, left, row2, "d" + "G" * 2 * outputs + "d", half, out_length, False, gap,
                      "top")]
     switch_x = snap(rows[0]["diff"][2] + 1.5)
@@ -321,13 +330,17 @@ def opamp_cell(layout):
 
     # Groups
     pair = input_pair(cell, *PAIR_AT, PAIR_PATTERN, PAIR_WIDTH, PAIR_LENGTH)
-    mirrors = pmos_mirrors(cell, MIRROR_X, pair["well"][3] - MIRROR_HEIGHT)
-    load = load_pair(cell, *LOAD_AT, LOAD_RINGS, NMOS_INNER, NMOS_LENGTH)
-    cs = cs_stage(cell, *CS_AT, CS_RINGS, NMOS_INNER, NMOS_LENGTH, rows=5)
+    mirrors = pmos_mirrors(cell, MIRROR_X, pair["well"][3] - MIRROR_HEIGHT, tails=TAIL_UNITS,
+                           outputs=OUT_UNITS)
+    load = load_pair(cell, *LOAD_AT, LOAD_RINGS, LOAD_INNER, LOAD_LENGTH)
+    cs = cs_stage(cell, *CS_AT, CS_RINGS, CS_INNER, CS_LENGTH, rows=CS_ROWS, out_row=0)
     enable = enable_switches(cell, *ENABLE_AT)
     cc = pmos.mim_cap(cell, *CC_AT, CC_SIDE, CC_SIDE)
     rz = pmos.poly_resistor(cell, *RZ_AT, RZ_WIDTH, RZ_LENGTH)
     assert abs(mirrors["well"][3] - pair["well"][3]) < 1e-6
+    assert mirrors["well"][1] > cc["bottom"][3] + 0.3
+    assert pair["well"][1] > load["outline"][3] + 2.0
+    assert cs["outline"][3] < ENABLE_AT[1] and cs["outline"][3] < RZ_AT[1] - 0.5
     opamp_clear_labels(cell)
 
     channel = pair["channel"]
@@ -359,40 +372,51 @@ def opamp_cell(layout):
     rect(cell, "met2", drain[0], LD1_Y - 0.185, drain[2], enable["ys"][0])
     via(cell, "via2", xmnen_x, LD1_Y)
 
-    # CCT: Rz top head to the Cc top plate on met4
+    # CCT: Rz top head east to the gap beside the CS stage, down on met3 under the TAIL run,
+    # then on met4 into the Cc top plate. The met3 ends 1.2 um above the bottom plate (capm.2b).
     cct_y = (rz["r1"][1] + rz["r1"][3]) / 2
-    cct_x = CC_AT[0] + 1.5
-    opamp_stack(cell, rz_x, cct_y, "met1", "met4")
-    opamp_wire(cell, "met4", [(rz_x, cct_y), (cct_x, cct_y), (cct_x, cc["top"][3] - 0.5)])
+    cct_x = cs["outline"][2] + 0.8
+    cct_low = cc["bottom"][3] + 1.6
+    plate_y = cc["top"][3] - 0.5
+    assert cct_x + 0.55 < MIRROR_X - 1.25
+    opamp_stack(cell, rz_x, cct_y, "met1", "met3")
+    opamp_wire(cell, "met3", [(rz_x, cct_y), (cct_x, cct_y), (cct_x, cct_low)])
+    opamp_stack(cell, cct_x, cct_low, "met3", "met4")
+    opamp_wire(cell, "met4", [(cct_x, cct_low), (cct_x, plate_y), (CC_AT[0] + 1.5, plate_y)])
 
-    # OUT: CS strap east into the Cc bottom plate, XM7 drains down into it
-    cs_out_y = cs["ys"][-1]
+    # OUT: CS bottom strap east into the Cc bottom plate, XM7 drains down into it
+    cs_out_y = cs["ys"][0]
     strap(cell, cs["xs"][-1], cc["bottom"][0] + 0.5, cs_out_y)
     out_bus = mirrors["ports"]["OUT"]
-    out_x = cc["bottom"][0] + 3.0
+    out_x = min(out_bus[2], cc["bottom"][2] - 0.5) - 0.3
     out_y = (out_bus[1] + out_bus[3]) / 2
-    via(cell, "via2", out_bus[2] - 0.3, out_y)
-    opamp_wire(cell, "met3", [(out_bus[2] - 0.3, out_y), (out_x, out_y), (out_x, cc["bottom"][3] - 0.5)])
+    assert out_bus[0] + 0.3 < out_x and cc["bottom"][0] + 0.5 < out_x
+    via(cell, "via2", out_x, out_y)
+    opamp_wire(cell, "met3", [(out_x, out_y), (out_x, cc["bottom"][3] - 0.5)])
 
-    # TAIL: pair channel to the tail bus of the mirrors, over the risers between them
+    # TAIL: lower tail bus of the pair over the CS stage to the tail bus of the mirrors
     tail_bus = mirrors["ports"]["TAIL"]
-    tail_from = (pair_right - 2.0, channel[4])
+    tail_from = (pair_right - 2.0, channel[0])
     tail_to = (mirrors["left"] + 1.0, (tail_bus[1] + tail_bus[3]) / 2)
     opamp_stack(cell, *tail_from, "met2", "met4")
     opamp_stack(cell, *tail_to, "met2", "met4")
     opamp_wire(cell, "met4", [tail_from, (tail_to[0], tail_from[1]), tail_to])
 
-    # EN and ENB: mirror buses down to the enable switches on met4
+    # EN and ENB: up from the enable switches, east over the mirrors on met4 and down to their
+    # buses. EN runs above ENB and drops further east, so the two never cross.
     en_bus, enb_bus = mirrors["ports"]["EN"], mirrors["ports"]["ENB"]
     ey = ENABLE_AT[1]
-    en_end = (enable["left_spine"], (ey + enable["gate_ys"][0] + 0.145) / 2)
-    enb_end = ((enable["xs"][1] + enable["xs"][2]) / 2, enable["ys"][0])
-    for (x, y_end), bus_box, lower in ((en_end, en_bus, "met2"), (enb_end, enb_bus, "met3")):
-        assert bus_box[0] + 0.2 < x < bus_box[2] - 0.2
+    top = pair["well"][3]
+    routes = [((enable["left_spine"], (ey + enable["gate_ys"][0] + 0.145) / 2), en_bus, "met2",
+               top - 1.2, en_bus[2] - 2.0),
+              (((enable["xs"][1] + enable["xs"][2]) / 2, enable["ys"][0]), enb_bus, "met3",
+               top - 2.2, enb_bus[2] - 3.0)]
+    for (x_end, y_end), bus_box, lower, y_run, x_drop in routes:
+        assert bus_box[0] + 0.2 < x_drop < bus_box[2] - 0.2
         y_bus = (bus_box[1] + bus_box[3]) / 2
-        opamp_stack(cell, x, y_bus, "met2", "met4")
-        opamp_stack(cell, x, y_end, lower, "met4")
-        opamp_wire(cell, "met4", [(x, y_bus), (x, y_end)])
+        opamp_stack(cell, x_end, y_end, lower, "met4")
+        opamp_stack(cell, x_drop, y_bus, "met2", "met4")
+        opamp_wire(cell, "met4", [(x_end, y_end), (x_end, y_run), (x_drop, y_run), (x_drop, y_bus)])
 
     # VDDA: top tap rails of the two wells
     rail = pair["top_rail"]
@@ -400,10 +424,10 @@ def opamp_cell(layout):
 
     # VSSA: guard rings joined on met1
     load_box, cs_box, enable_box = load["outline"], cs["outline"], enable["outline"]
-    rect(cell, "met1", load_box[2] - 0.2, 0, cs_box[0] + 0.2, GUARD)
+    rect(cell, "met1", load_box[2] - 0.2, load_box[1], cs_box[0] + 0.2, load_box[1] + GUARD)
     rect(cell, "met1", enable_box[0], cs_box[3] - 0.2, enable_box[0] + GUARD, enable_box[1] + 0.2)
 
-    # Ports
+    # Ports and probed inner nets
     ports = {
         "VDDA":  ("met2",) + rail,
         "VSSA":  ("met1", load_box[0], load_box[1], load_box[0] + GUARD, load_box[3]),
@@ -416,6 +440,7 @@ def opamp_cell(layout):
         "OUT":   ("met3", cs["xs"][-1], cs_out_y - 0.2, cc["bottom"][0], cs_out_y + 0.2),
         "IBIAS": ("met3",) + mirrors["ports"]["IBIAS"],
         "EN":    ("met2",) + en_bus,
+        "CCT":   ("met3", rz_x, cct_y - 0.25, cct_x, cct_y + 0.25),
     }
     ports = {net: (box[0],) + opamp_box(box[1:]) for net, box in ports.items()}
     for net, (metal, x1, y1, x2, y2) in ports.items():

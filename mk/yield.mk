@@ -15,9 +15,10 @@ YIELD_WORK    ?= $(BUILD)/yield
 YIELD_RST     ?= doc/yield.rst
 YIELD_PNG     ?= doc/yield.png
 
-# Made by the main Makefile's model, layout and venv rules
+# Made by the main Makefile's model, layout, extract and venv rules
 YIELD_INPUTS  := $(BUILD)/model/ossad_buffer.osdi \
                  $(BUILD)/gds/ossad_opamp.gds $(BUILD)/gds/ossad_trimdac.gds \
+                 $(BUILD)/extract/ossad_opamp.spice \
                  $(VENV)/.installed
 
 # ------------------------------------------------------------------------------
@@ -25,7 +26,8 @@ YIELD_INPUTS  := $(BUILD)/model/ossad_buffer.osdi \
 # ------------------------------------------------------------------------------
 .PHONY: yield
 
-# The model bench runs first, at every corner side by side in its own folder.
+# The model bench runs first, at every corner side by side in its own folder,
+# then the latch bench over 30 mismatch samples, whose sigma the draws use.
 # A missed row of its own does not stop the yield run, but a missing or stale
 # model_params.spice does: the stamp lets yield.py tell a rewritten file.
 YIELD_BENCH   := $(YIELD_WORK)/bench
@@ -38,7 +40,11 @@ yield: $(YIELD_INPUTS)
 	$(SIGNOFF) sim signoff/ossad.toml model --corner $(YIELD_LIST) \
 	  -j $(words $(YIELD_CORNERS)) --out $(YIELD_BENCH) > $(YIELD_WORK)/bench.log 2>&1 \
 	  || echo "model bench reported a failure, see $(YIELD_WORK)/bench.log"
+	$(SIGNOFF) sim signoff/ossad.toml latch --corner $(YIELD_LIST) --samples 30 \
+	  -j $(words $(YIELD_CORNERS)) --out $(YIELD_WORK)/latch > $(YIELD_WORK)/latch.log 2>&1 \
+	  || echo "latch bench reported a failure, see $(YIELD_WORK)/latch.log"
 	$(YIELD_PYTHON) scripts/yield.py --corners $(YIELD_CORNERS) \
 	  --draws $(YIELD_DRAWS) --workers $(YIELD_WORKERS) \
 	  --runs $(YIELD_BENCH)/spec/model --newer-than $(YIELD_WORK)/bench.stamp \
+	  --latch-log $(YIELD_WORK)/latch.log \
 	  --work $(YIELD_WORK) --rst $(YIELD_RST) --png $(YIELD_PNG)

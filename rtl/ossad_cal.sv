@@ -5,9 +5,9 @@
 `timescale 1ns/1ps
 
 module ossad_cal #(
-  parameter int WAKE_CYCLES       = 12,
+  parameter int WAKE_CYCLES       = 11,
   parameter int RESET_CYCLES      = 1,
-  parameter int LATE_RESET_CYCLES = 2,
+  parameter int LATE_RESET_CYCLES = 1,
   parameter int LATE_BITS         = 3,
   parameter int INTEGRATE_CYCLES  = 3,
   parameter int SETTLE_CYCLES     = 3
@@ -64,8 +64,9 @@ module ossad_cal #(
   logic [5:0]            trial_bit, trial_bit_next;
   logic [COUNT_BITS-1:0] reset_last;
 
-  // The last bits get a longer RESET: their trial offsets are small, so what
-  // the previous INTEGRATE left on VOUT would otherwise weigh on the decision.
+  // The last bits can get a longer RESET, since their trial offsets are small
+  // and what the previous INTEGRATE left on VOUT would weigh on the decision.
+  // The loop settles that within one cycle at every corner, so both are one.
   assign reset_last = trial_bit < (6'd1 << LATE_BITS) ? COUNT_BITS'(LATE_RESET_CYCLES - 1)
                                                       : COUNT_BITS'(RESET_CYCLES - 1);
 

@@ -168,8 +168,23 @@ def sigmas(groups, op, lsb):
         "pedestal_units": pedestal_units,
         "vos": math.sqrt(pair ** 2 + (load_ratio * load) ** 2 + pedestal ** 2),
         "unit": unit, "resistor": resistor, "preamp_gain": gain, "strongarm": strongarm,
-        "latch": math.sqrt(preamp ** 2 + resistor ** 2 + strongarm ** 2),
+        "latch_estimate": math.sqrt(preamp ** 2 + resistor ** 2 + strongarm ** 2),
     }
+
+
+def latch_sigmas(log_path):
+    """Offset sigma of the latch bench over its mismatch samples, in V, a corner each."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise RuntimeError(f"{log_path}: cannot be read ({error.strerror})") from None
+    found = {}
+    for match in re.finditer(r"^latch (\w+) mismatch: .*?\boffset_mv=\S+?\(sigma ([^)]+)\)", text, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2)) * 1e-3
+        except ValueError:
+            raise RuntimeError(f"{log_path}: latch sigma '{match.group(2)}' is not a number") from None
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -373,7 +388,7 @@ def run_worker(folder, name, header, params_file, osdi, logic, draws):
 # ------------------------------------------------------------------------------
 # Corner
 # ------------------------------------------------------------------------------
-def prepare(corner, run_folder, work, pdk_root, newer_than):
+def prepare(corner, run_folder, work, pdk_root, newer_than, latch):
     params_file = run_folder.resolve() / "model_params.spice"
     header = run_folder.resolve() / "header.spice"
     for path in (params_file, header):
@@ -384,6 +399,9 @@ def prepare(corner, run_folder, work, pdk_root, newer_than):
     fitted = read_params(params_file)
     op = operating_point(work / corner, header, pdk_root)
     sigma = sigmas(matching(kit_constants(pdk_root)), op, fitted["lsb"])
+    if corner not in latch or not math.isfinite(latch[corner]) or latch[corner] <= 0:
+        raise RuntimeError(f"the latch bench gave no offset sigma at {corner}")
+    sigma["latch"] = latch[corner]
     return {"params_file": params_file, "header": header, "fitted": fitted,
             "op": op, "sigma": sigma}
 
@@ -573,9 +591,10 @@ def report(path, png, corners, setups, outcome, kit, workers, stamp, wall):
         "* e0 to e5: the unit's current error, gm/Id times its threshold sigma, over\n"
         "  sqrt(2^k) for bit k, whose 2^k units are drawn independently.\n"
         "* half_lsb: half the unit's current error, for the half cell's one unit.\n"
-        "* vos_latch: the preamp pair, its loads over the pair's gm/Id, and the\n"
-        "  StrongARM pair over the preamp gain, which is gm/Id times the preamp's\n"
-        "  output level.\n"]
+        "* vos_latch: the sigma of the latch bench's offset over its 30 seeded\n"
+        "  mismatch samples at the corner. The estimate from the preamp pair, its\n"
+        "  loads over the pair's gm/Id and the StrongARM pair over the preamp gain\n"
+        "  (gm/Id times the preamp's output level) is given beside it.\n"]
 
     rows = []
     for corner in corners:
@@ -592,10 +611,10 @@ def report(path, png, corners, setups, outcome, kit, workers, stamp, wall):
         op, sigma = setups[corner]["op"], setups[corner]["sigma"]
         rows.append([corner, f"{op['gmid_preamp']:.1f}", f"{sigma['resistor'] * 1e3:.3f}",
                      f"{sigma['preamp_gain']:.2f}", f"{sigma['strongarm'] * 1e3:.3f}",
-                     f"{sigma['latch'] * 1e3:.3f}"])
-    parts += [paragraph("The latch offset has the sigmas below."),
+                     f"{sigma['latch_estimate'] * 1e3:.3f}", f"{sigma['latch'] * 1e3:.3f}"])
+    parts += [paragraph("The latch offset has the sigmas below. The draws use the latch bench's."),
               table(["Corner", "Preamp gm/Id (1/V)", "Loads (mV)", "Preamp gain",
-                     "StrongARM (mV)", "vos_latch (mV)"], rows) + "\n"]
+                     "StrongARM (mV)", "Estimate (mV)", "Latch bench (mV)"], rows) + "\n"]
 
     rows = []
     for corner in corners:
@@ -671,6 +690,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff/ossad.sim.model/spec/model",
                         help="model bench run folders, one a corner")
+    parser.add_argument("--latch-log", type=Path, default=ROOT / "build/yield/latch.log",
+                        help="output of the latch bench over mismatch samples at each corner")
     parser.add_argument("--newer-than", type=Path,
                         help="fail if a corner's model_params.spice is older than this file")
     parser.add_argument("--osdi", type=Path, default=ROOT / "build/model/ossad_buffer.osdi")
@@ -689,7 +710,8 @@ def main(argv=None):
     try:
         if not args.osdi.is_file():
             raise RuntimeError(f"{args.osdi} is missing (make model)")
-        setups = {corner: prepare(corner, args.runs / corner, args.work, pdk_root, newer_than)
+        latch = latch_sigmas(args.latch_log)
+        setups = {corner: prepare(corner, args.runs / corner, args.work, pdk_root, newer_than, latch)
                   for corner in args.corners}
         logic = build_logic(args.work / "logic")
     except (RuntimeError, OSError, KeyError, ValueError) as failure:

@@ -27,42 +27,51 @@ XMNEN  LD1  ENB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=3.44    l=0.15 ad=0.15
 * device; W/L 20 because its |Vt| is near 1 V and ss_cold has 1.62 V.
 XM8    IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8    w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 
-* tail, 4 x 10 uA, repeated units for matching to the diode
+* Tail, 5 x 10 uA, repeated units for matching to the diode. 50 uA slews
+* Cc at 8.7 V/us at tt and 5.9 V/us at ss_cold, where the bias runs at about
+* 0.68 of tt. A sixth unit would settle faster but raise gm1 at ss_cold until
+* the trim span falls to 20.0 mV.
 XM5A   TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM5B   TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM5C   TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM5D   TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+XM5E   TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Input pair and load
 * ------------------------------------------------------------------------------
 * INN is on the diode side, INP on the CS side. LD1 is the first-stage output,
 * LD2 the diode node; current into LD1 lowers OUT.
-* Pair W/L 100, 20 fingers of 15 um. L = 3 holds its output conductance at
-* VIN = 0.2 V, where its Vsd is only 0.3 V at ff, 85 C, 1.62 V. N-well at
-* VDDA, whose body effect lifts the tail at VIN = 0.2 V.
-XM1    LD2  INN   TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=300     l=3    ad=75    as=75    pd=310   ps=310
-XM2    LD1  INP   TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=300     l=3    ad=75    as=75    pd=310   ps=310
+* Pair W/L 50, 20 fingers of 7.5 um. At 25 uA a side it runs nearer
+* moderate inversion than W/L 100 did at 20 uA, so the tail buys slew with
+* little more gm, and half the gate area sits behind S3 on OUT. L = 3 holds its
+* output conductance at VIN = 0.2 V. N-well at VDDA, whose body effect lifts
+* the tail at VIN = 0.2 V.
+XM1    LD2  INN   TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=150     l=3    ad=37.5  as=37.5  pd=160   ps=160
+XM2    LD1  INP   TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=150     l=3    ad=37.5  as=37.5  pd=160   ps=160
 
-* Load 7 rings each, a 2.5, L 2.5: the CS stage's ring, so their W errors
-* track. It runs at 0.86 times the CS stage's current density.
-XM3    LD2  LD2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=148.225 l=2.5  ad=43.75 as=62.93 pd=70    ps=438.2
-XM4    LD1  LD2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=148.225 l=2.5  ad=43.75 as=62.93 pd=70    ps=438.2
+* Load 6 rings each, a 3, L 3. Its output conductance is most of the first
+* stage's, so the longer ring holds the gain. At 4.2 uA a ring LD2 stays low
+* enough for the pair's Vsd at VIN = 0.2 V, and the mirror pole, which
+* depends on that density alone, sits near 40 MHz at ff_hot.
+XM3    LD2  LD2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=152.55  l=3    ad=54    as=64.4  pd=72    ps=447.6
+XM4    LD1  LD2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=152.55  l=3    ad=54    as=64.4  pd=72    ps=447.6
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* CS stage 30 rings, a 2.5, L 2.5, 1,588 um2 of gate. At VOUT = 0.2 V its
-* output conductance sets the second stage's gain, and L = 2.5 gives about
-* 1 dB more there than L = 2 at the same gate area.
-XM6A   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=127.05  l=2.5  ad=37.5  as=53.94 pd=60    ps=375.6
-XM6B   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=127.05  l=2.5  ad=37.5  as=53.94 pd=60    ps=375.6
-XM6C   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=127.05  l=2.5  ad=37.5  as=53.94 pd=60    ps=375.6
-XM6D   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=127.05  l=2.5  ad=37.5  as=53.94 pd=60    ps=375.6
-XM6E   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=127.05  l=2.5  ad=37.5  as=53.94 pd=60    ps=375.6
+* CS stage 32 rings, a 2.5, L 2.5, 1,694 um2 of gate, at 3.75 uA a ring.
+* At VOUT = 0.2 V it is close to leaving saturation and its output
+* conductance sets the DC gain, so the ring count is the least that keeps
+* 69 dB at ff, 85 C, 1.62 V. Fewer rings take LD1's capacitance down but
+* raise Vdsat (see the trade table in the design review).
+XM6A   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=169.4   l=2.5  ad=50    as=71.94 pd=80    ps=500.8
+XM6B   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=169.4   l=2.5  ad=50    as=71.94 pd=80    ps=500.8
+XM6C   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=169.4   l=2.5  ad=50    as=71.94 pd=80    ps=500.8
+XM6D   OUT  LD1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=169.4   l=2.5  ad=50    as=71.94 pd=80    ps=500.8
 
-* output source, 10 x 10 uA: the CS stage's gm sets the output pole, and
-* 100 uA holds the phase margin with Cc at 5 pF
+* Output source, 12 x 10 uA. The CS stage's gm over LD1 and OUT sets the
+* second pole; 120 uA puts it above 30 MHz at ff_hot.
 XM7A   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM7B   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM7C   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
@@ -73,13 +82,17 @@ XM7G   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8 
 XM7H   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM7I   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 XM7J   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+XM7K   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
+XM7L   OUT  IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8     w=20      l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* Cc 5 pF. Rz of about 2.9 kohm, well above 1/gm6, puts the zero in the left
-* half-plane, where it offsets the load mirror's pole.
-XRZ    LD1  CCT   VSSA sky130_fd_pr__res_high_po w=1 l=8
-XCC    CCT  OUT   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Cc 5.7 pF. Rz of about 1.5 kohm puts the zero in the left half-plane near
+* 25 MHz. Above it Cc is a short and the loop gain levels out near
+* gm1 Rz / 2, so Rz is kept low enough that this floor stays about 12 dB
+* under unity, which is where the gain margin comes from.
+XRZ    LD1  CCT   VSSA sky130_fd_pr__res_high_po w=1 l=4
+XCC    CCT  OUT   sky130_fd_pr__cap_mim_m3_1 w=53.4 l=53.4
 
 .ends ossad_opamp

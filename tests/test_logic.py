@@ -17,10 +17,10 @@ COSIM = ROOT / "rtl" / "ossad_cal_cosim.sv"
 CASES = ROOT / "tests" / "cases"
 NETGEN = ROOT / "scripts" / "spice_from_yosys.py"
 
-# Rising CLK edges counted from EN rising: 2 synchroniser, 12 WAKE,
-# 3 x 4 and 3 x 5 search, then READY 3 edges into TRACK
-TRACK_EDGE = 41
-READY_EDGE = 44
+# Rising CLK edges counted from EN rising: 2 synchroniser, 11 WAKE,
+# 6 x 4 search, then READY 3 edges into TRACK
+TRACK_EDGE = 37
+READY_EDGE = 40
 
 # Hang guard only, since every testbench ends itself after a fixed count
 TIMEOUT_S = 600

@@ -167,9 +167,9 @@ def test_full_wake_has_one_ready_and_window():
     stimulus.wait(3, 30)
     stimulus.wake()
     wakes, windows = stimulus.expected()
-    # EN rises at 280 ns, so the 44th rising edge is at 4650 ns
+    # EN rises at 280 ns, so the 40th rising edge is at 4250 ns
     assert wakes == 1
-    assert windows == [pytest.approx((4750e-9, 4950e-9))]
+    assert windows == [pytest.approx((4350e-9, 4550e-9))]
 
 
 def test_runt_and_late_fall_counted():

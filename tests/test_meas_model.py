@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from ossad_meas import model
+from ossad_meas import loop, model
 from ossad_meas.table import MeasureError
 
 
@@ -105,23 +105,32 @@ def test_read_params_round_trip(tmp_path):
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-def test_loop_data_reads_complex_gain(tmp_path):
-    (tmp_path / "loop_ac.dat").write_text(
-        " frequency lg_re lg_im\n 1 100 -1\n 10 50 -20\n 100 1 -3\n")
+def loop_table(hz, gains):
+    """A loop bench table whose two injections combine to gains."""
+    ratio = 2 * np.asarray(gains, dtype=complex) + 1
+    rows = [f" {f:.12e}" + f" {r.real:.12e} {r.imag:.12e}" * 4 for f, r in zip(hz, ratio)]
+    return " frequency " + " ".join(loop.COLUMNS) + "\n" + "\n".join(rows) + "\n"
+
+
+def test_loop_data_combines_both_injections(tmp_path):
+    (tmp_path / "loop.dat").write_text(loop_table([1, 10, 100], [100 - 1j, 50 - 20j, 1 - 3j]))
     hz, gains = model.loop_data(tmp_path)
     assert list(hz) == [1, 10, 100]
-    assert gains[1] == 50 - 20j
+    assert gains[1] == pytest.approx(50 - 20j)
 
 
 @pytest.mark.parametrize("text, message", [
-    (" frequency lg_db lg_ph\n 1 100 -1\n 10 50 -20\n", "header"),
-    (" frequency lg_re lg_im\n 1 100 -1\n 10 5O -20\n", "not a number"),
-    (" frequency lg_re lg_im\n 1 100 -1\n 10 50\n", "three"),
-    (" frequency lg_re lg_im\n 10 100 -1\n 1 50 -20\n", "rise"),
-    (" frequency lg_re lg_im\n", "three"),
+    (" frequency lg_re lg_im\n 1 100 -1\n 10 50 -20\n", "missing column"),
+    (" frequency tv_re tv_im ti_re ti_im cl_re cl_im fb_re fb_im\n 1 1 0 1 0 1 0 1 0\n"
+     " 10 1 0 1 0 1 O 1 0\n", "not a number"),
+    (" frequency tv_re tv_im ti_re ti_im cl_re cl_im fb_re fb_im\n 1 1 0 1 0 1 0 1 0\n"
+     " 10 1 0 1 0 1 0 1\n", "fields"),
+    (" frequency tv_re tv_im ti_re ti_im cl_re cl_im fb_re fb_im\n 10 1 0 1 0 1 0 1 0\n"
+     " 1 1 0 1 0 1 0 1 0\n", "does not increase"),
+    (" frequency tv_re tv_im ti_re ti_im cl_re cl_im fb_re fb_im\n", "fewer than two rows"),
 ])
 def test_loop_data_rejects_garbled(tmp_path, text, message):
-    (tmp_path / "loop_ac.dat").write_text(text)
+    (tmp_path / "loop.dat").write_text(text)
     with pytest.raises(MeasureError, match=message):
         model.loop_data(tmp_path)
 

@@ -50,6 +50,18 @@ def test_late_excursion_counts():
     figures = settle(t, vin, vsamp)
     assert figures["settle_rise_ns"] == pytest.approx(620.3, abs=0.1)
     assert figures["settle_ns"] == pytest.approx(620.3, abs=0.1)
+    assert figures["ring_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_ringing_after_first_entry():
+    t, vin, vsamp = step_run(10e-9, 10e-9)
+    assert settle(t, vin, vsamp)["ring_mv"] <= 0.4
+
+    # decaying 20 MHz ring of 0.8 mV after the rising edge
+    after = np.clip(t - RISE, 0, None)
+    ring = 0.8e-3 * np.sin(2 * np.pi * 20e6 * after) * np.exp(-after / 100e-9)
+    figures = settle(t, vin, vsamp + np.where(t > RISE, ring, 0))
+    assert 0.4 < figures["ring_mv"] < 0.8
 
 
 def test_no_falling_edge():
@@ -79,7 +91,7 @@ def test_command_line(tmp_path):
     result = run_post(tmp_path, "step")
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns"]
+    assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns", "ring_mv"]
     assert figures["settle_ns"] == pytest.approx(20 * DECADES, abs=0.3)
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from ossad_meas import model, plot
+from ossad_meas import loop, model, plot
 from ossad_meas.table import MeasureError
 
 PNG = b"\x89PNG\r\n\x1a\n"
@@ -19,8 +19,9 @@ def model_folder(tmp_path, params=True):
         (tmp_path / name).write_text(" time vin vsamp\n" + rows + "\n")
     hz = np.logspace(0, 9, 181)
     gains = model.loop_gain(6000.0, 9e6, 25e6, 1.1, hz)
-    rows = "\n".join(f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(hz, gains))
-    (tmp_path / "loop_ac.dat").write_text(" frequency lg_re lg_im\n" + rows + "\n")
+    ratio = 2 * gains + 1
+    rows = "\n".join(f"{f:.9e}" + f" {r.real:.9e} {r.imag:.9e}" * 4 for f, r in zip(hz, ratio))
+    (tmp_path / "loop.dat").write_text(" frequency " + " ".join(loop.COLUMNS) + "\n" + rows + "\n")
     if params:
         (tmp_path / "model_params.spice").write_text(
             ".param model_a0 = 6000\n.param model_gbw = 9e6\n"

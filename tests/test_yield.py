@@ -118,3 +118,24 @@ def test_draws_repeat(typical):
     assert yield_run.draw("ss_cold", 17, typical, sigma) == first
     assert yield_run.draw("ss_cold", 18, typical, sigma) != first
     assert yield_run.draw("ff_hot", 17, typical, sigma) != first
+
+
+# ------------------------------------------------------------------------------
+# Latch sigma from the latch bench
+# ------------------------------------------------------------------------------
+def test_latch_sigmas_read_each_corner(tmp_path):
+    log = tmp_path / "latch.log"
+    log.write_text("latch tt mismatch: kick_mv=0.2..0.22(sigma 0.0034), offset_mv=-2.9..3.3(sigma 1.6), "
+                   "i_on_ua=19.8..20.9(sigma 0.207)\n"
+                   "latch ff_hot mismatch: offset_mv=-3.9001..6.2999(sigma 2.33)\n"
+                   "row latch_offset, met\n")
+    assert yield_run.latch_sigmas(log) == {"tt": pytest.approx(1.6e-3), "ff_hot": pytest.approx(2.33e-3)}
+
+
+def test_latch_sigmas_refuse_garbled(tmp_path):
+    log = tmp_path / "latch.log"
+    log.write_text("latch tt mismatch: offset_mv=-2.9..3.3(sigma l.6)\n")
+    with pytest.raises(RuntimeError, match="not a number"):
+        yield_run.latch_sigmas(log)
+    with pytest.raises(RuntimeError, match="cannot be read"):
+        yield_run.latch_sigmas(tmp_path / "missing.log")

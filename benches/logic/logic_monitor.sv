@@ -5,8 +5,8 @@
 `timescale 1ns/1ps
 
 module logic_monitor #(
-  parameter int  TRACK_EDGE = 41,
-  parameter int  READY_EDGE = 44,
+  parameter int  TRACK_EDGE = 37,
+  parameter int  READY_EDGE = 40,
   parameter int  SEARCH_BITS = 6,
   parameter real SPACING    = 40.0
 ) (

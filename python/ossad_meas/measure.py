@@ -118,6 +118,16 @@ def last_exit(t, y, center, band, start, stop):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+def excursion_after_entry(t, y, center, band, start, stop):
+    """Largest |y - center| after y first enters the band, or 0 if it never leaves again."""
+    times, values = window(t, y, start, stop)
+    error = np.abs(values - center)
+    inside = np.nonzero(error <= band)[0]
+    if not inside.size:
+        return float(error[-1])
+    return float(np.max(error[inside[0]:]))
+
+
 def levels(t, v, start, band, shortest):
     # A sample is on an edge while v differs by more than band from its value
     # LEVEL_HOLD earlier, so a slow tail smaller than band stays inside the
@@ -147,7 +157,7 @@ def settle(t, vin, vsamp):
         raise MeasureError(f"vin does not step (swing {swing * 1e3:.3g} mV)")
     middle = 0.5 * float(np.max(vin) + np.min(vin))
 
-    times = {}
+    times, ringing = {}, {}
     for name, word, direction in (("rise", "rising", 1), ("fall", "falling", -1)):
         edges = crossings(t, vin, middle, direction)
         if not edges.size:
@@ -156,11 +166,14 @@ def settle(t, vin, vsamp):
         stop = start + SETTLE_SPAN
         final = value_at(t, vsamp, stop, f"the {word} edge's final value")
         times[name] = last_exit(t, vsamp, final, SETTLE_BAND, start, stop) - start
+        ringing[name] = excursion_after_entry(t, vsamp, final, SETTLE_BAND, start, stop)
 
+    # ringing shows as an excursion beyond the band after the first entry
     return {
         "settle_ns":      max(times.values()) * 1e9,
         "settle_rise_ns": times["rise"] * 1e9,
         "settle_fall_ns": times["fall"] * 1e9,
+        "ring_mv":        max(ringing.values()) * 1e3,
     }
 
 
@@ -334,3 +347,26 @@ def powerdown(t, en, i_vdda):
         raise MeasureError(f"data end at {_us(t[-1])}, less than {_us(PD_DELAY + PD_SPAN)} "
                            f"after en falls at {_us(fall)}")
     return {"pd_ua": time_mean(t, i_vdda, start, t[-1], "the power-down window") * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# noise: output noise on the sampling capacitor and where it lies
+# ------------------------------------------------------------------------------
+def noise_bands(hz, density):
+    """Total output noise and the frequencies below which 25, 50 and 75% of its power lies."""
+    hz = np.asarray(hz, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if hz.size < 3 or np.any(hz <= 0) or np.any(power < 0) or not np.all(np.isfinite(power)):
+        raise MeasureError("the noise density needs three or more finite points above 0 Hz")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(hz))))
+    total = cumulative[-1]
+    if total <= 0:
+        raise MeasureError("the output noise is zero")
+    share = cumulative / total
+    quartiles = [float(10 ** np.interp(q, share, np.log10(hz))) for q in (0.25, 0.5, 0.75)]
+    return {
+        "noise_uv":     float(np.sqrt(total)) * 1e6,
+        "band_low_hz":  quartiles[0],
+        "median_hz":    quartiles[1],
+        "band_high_hz": quartiles[2],
+    }

@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import measure
+from . import loop, measure
 from .table import MeasureError, read_table
 from .tid import expand, simulation_errors
 
@@ -39,9 +39,8 @@ LOOP_VIN = 0.4
 TRIM_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 BITS = 6
 
-# Loop fit from 100 kHz to twice the unity-gain frequency. Above that the
-# single injection reads the ratio of OUT's impedance to S3's side rather than
-# the op-amp, and the step does not reach it.
+# Loop fit from 100 kHz to twice the unity-gain frequency, on the loop gain
+# by double injection. The step does not reach further.
 FIT_START_HZ = 1e5
 FIT_POINTS = 30
 FIT_STOP_UGF = 2.0
@@ -184,35 +183,13 @@ def trim_fit(offsets, half):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-LOOP_WRITE = """let lg_re = real(lg)
-let lg_im = imag(lg)
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata loop_ac.dat lg_re lg_im
-.endc
-"""
+LOOP_FILE = "loop.dat"
 
 
 def loop_data(folder):
-    path = folder / "loop_ac.dat"
-    try:
-        lines = path.read_text().split("\n")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    if not lines or lines[0].split() != ["frequency", "lg_re", "lg_im"]:
-        raise MeasureError(f"{path}: header is not 'frequency lg_re lg_im'")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2 or any(len(row) != 3 for row in rows):
-        raise MeasureError(f"{path}: expected two or more rows of three numbers")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    hz, gains = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    if np.any(np.diff(hz) <= 0):
-        raise MeasureError(f"{path}: frequencies do not rise")
-    return hz, gains
+    """Frequencies and the double-injection loop gain of a loop bench run."""
+    hz, tv, ti, _, _ = loop.read(folder / LOOP_FILE)
+    return hz, loop.combine(tv, ti)
 
 
 def slopes(log, source):
@@ -231,12 +208,10 @@ def parameters(folder, header, netlist, pdk_root, vdd):
                   iq=printed(trim, "supply_a", "trim"))
 
     # loop gain and its fit
-    deck = transistor_deck("loop.sp", header, netlist, pdk_root, params={"vin": LOOP_VIN})
-    if deck.count(".endc\n") != 1:
-        raise MeasureError("loop.sp: expected one .endc line")
-    loop = run(folder, "loop", deck.replace(".endc\n", LOOP_WRITE))
-    figures = {name: printed(loop, name, "loop") for name in ("gain_db", "ugf_hz", "pm_deg")}
+    run(folder, "loop", transistor_deck("loop.sp", header, netlist, pdk_root, params={"vin": LOOP_VIN}))
     hz, gains = loop_data(folder)
+    margins = loop.margins(hz, gains)
+    figures = {name: margins[name] for name in ("gain_db", "ugf_hz", "pm_deg", "gm_db")}
     small, figures["loop_fit_rms"] = loop_fit(hz, gains, 10 ** (figures["gain_db"] / 20), figures["ugf_hz"])
     params.update(small)
 

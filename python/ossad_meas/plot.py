@@ -10,6 +10,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from .loop import margins
 from .measure import logic_level
 from .model import loop_data, loop_gain, read_params
 from .table import MeasureError, read_table
@@ -83,8 +84,9 @@ def plot_step(transistor, model, path, edge_us=1.001, span_ns=400.0):
 
 
 def plot_loop(folder, path):
-    """Loop gain and phase of the transistors with the model's fit."""
+    """Loop gain and phase of the transistors with the model's fit, both margins marked."""
     hz, gains = loop_data(Path(folder))
+    found = margins(hz, gains)
     params = read_params(Path(folder) / "model_params.spice", LOOP_PARAMS)
     fitted = loop_gain(params["a0"], params["gbw"], params["f2"], params["q2"], hz)
     figure, axes = new_figure(2, 6)
@@ -92,6 +94,18 @@ def plot_loop(folder, path):
         axes[0].semilogx(hz, 20 * np.log10(np.abs(curve)), label=name, linewidth=1)
         axes[1].semilogx(hz, np.degrees(np.unwrap(np.angle(curve))), label=name, linewidth=1)
     axes[1].set_ylim(-270, 0)
+
+    # phase margin at unity gain, gain margin at -180 degrees
+    unity, turn = found["ugf_hz"], found["phase180_hz"]
+    for axis in axes:
+        axis.axvline(unity, color="grey", linewidth=0.6, linestyle="--")
+        axis.axvline(turn, color="grey", linewidth=0.6, linestyle=":")
+    axes[0].axhline(0, color="grey", linewidth=0.6)
+    axes[1].axhline(-180, color="grey", linewidth=0.6)
+    axes[0].annotate(f"gain margin {found['gm_db']:.1f} dB", (turn, -found["gm_db"]),
+                     xytext=(8, -4), textcoords="offset points", fontsize=8)
+    axes[1].annotate(f"phase margin {found['pm_deg']:.1f} deg", (unity, found["pm_deg"] - 180),
+                     xytext=(8, 4), textcoords="offset points", fontsize=8)
     label(axes, "loop gain (dB)", "phase (deg)", "frequency (Hz)", "upper right")
     finish(figure, axes, path)
 

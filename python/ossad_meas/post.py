@@ -5,7 +5,7 @@ import argparse
 import os
 import sys
 
-from . import measure
+from . import loop, measure
 from .table import MeasureError, read_table
 
 # ------------------------------------------------------------------------------
@@ -17,11 +17,14 @@ COLUMNS = {
     "offset":    ["en", "ready", "vin", "vsamp", "vout", "vcal", "wake_end"],
     "supply":    ["en", "cal", "trk", "i_vdda", "i_vddd"],
     "powerdown": ["en", "i_vdda"],
+    "noise":     ["onoise"],
 }
 STARTUP_FILES = ["startup_en.dat", "startup_ramp.dat"]
 
 
 def figures(bench, paths):
+    if bench == "loop":
+        return loop.figures(*loop.read(paths[0]))
     if bench == "startup":
         enable = read_table(paths[0], ["en"], prefixes=["s_"])
         names = [name for name in enable if name.startswith("s_")]
@@ -29,6 +32,10 @@ def figures(bench, paths):
             raise MeasureError(f"{paths[0]}: no s_ columns")
         ramp = read_table(paths[1], ["vdda"] + names)
         return measure.startup(enable, ramp)
+
+    if bench == "noise":
+        columns = read_table(paths[0], COLUMNS[bench], scale="frequency")
+        return measure.noise_bands(columns["frequency"], columns["onoise"])
 
     columns = read_table(paths[0], COLUMNS[bench])
     t = columns["time"]
@@ -58,7 +65,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ossad_meas.post",
         description="Print a bench's figures as 'name = number' lines.")
-    parser.add_argument("bench", choices=sorted([*COLUMNS, "startup"]))
+    parser.add_argument("bench", choices=sorted([*COLUMNS, "startup", "loop"]))
     parser.add_argument("file", nargs="*",
                         help="wrdata table, default $SIGNOFF_DIR/BENCH.dat; "
                              "startup takes its enable and ramp tables")

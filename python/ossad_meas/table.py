@@ -11,7 +11,7 @@ class MeasureError(ValueError):
 # ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
-def read_table(path, columns=(), prefixes=()):
+def read_table(path, columns=(), prefixes=(), scale="time"):
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
@@ -27,10 +27,10 @@ def read_table(path, columns=(), prefixes=()):
 
     # header
     names = lines[0].lower().split()
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is '{names[0]}', not 'time' "
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', not '{scale}' "
                            "(write the deck with set wr_vecnames and wr_singlescale)")
-    wanted = ["time"] + [name for name in columns if name != "time"]
+    wanted = [scale] + [name for name in columns if name != scale]
     for prefix in prefixes:
         wanted += [name for name in names if name.startswith(prefix) and name not in wanted]
     missing = [name for name in wanted if name not in names]
@@ -56,12 +56,12 @@ def read_table(path, columns=(), prefixes=()):
         number = numbers[int(np.argmax(~np.isfinite(data).all(axis=1)))]
         raise MeasureError(f"{path}: line {number}: value is not finite")
 
-    # time order
+    # scale order
     step = np.diff(data[:, 0])
     if np.any(step <= 0):
         row = int(np.argmax(step <= 0)) + 1
-        raise MeasureError(f"{path}: time does not increase at line {numbers[row]} "
-                           f"(t = {data[row, 0]:.12g} s)")
+        raise MeasureError(f"{path}: {scale} does not increase at line {numbers[row]} "
+                           f"({scale} = {data[row, 0]:.12g})")
 
     return {name: data[:, names.index(name)] for name in wanted}
 

@@ -11,9 +11,10 @@ module ossad_cal_tb;
   // ---------------------------------------------------------------------------
   localparam real HALF_PERIOD = 50.0;
   localparam int  WAKE_EDGE   = 2;
-  localparam int  WAKE_CYCLES = 12;
+  localparam int  WAKE_CYCLES = 11;
   localparam int  BIT_CYCLES  = 4;     // RESET 1, INTEGRATE 3
-  localparam int  LATE_CYCLES = 5;     // RESET 2, INTEGRATE 3, last three bits
+  localparam int  LATE_RESET  = 1;     // RESET of the last three bits
+  localparam int  LATE_CYCLES = LATE_RESET + 3;
   localparam int  EARLY_BITS  = 3;
   localparam int  SEARCH_EDGE = WAKE_EDGE + WAKE_CYCLES;
   localparam int  TRACK_EDGE  = SEARCH_EDGE + EARLY_BITS * BIT_CYCLES
@@ -121,7 +122,7 @@ module ossad_cal_tb;
   endfunction
 
   function automatic int reset_of(input int edge_count);
-    return order_of(edge_count) < EARLY_BITS ? 1 : 2;
+    return order_of(edge_count) < EARLY_BITS ? 1 : LATE_RESET;
   endfunction
 
   function automatic int length_of(input int edge_count);
