@@ -8,7 +8,7 @@ OSSAD: duty-cycled self-trimming buffer for SKY130
 OSSAD is a unity-gain buffer between an off-chip 3T active-pixel imager and
 the SAR ADC of a SKY130 microcontroller. It sleeps at a few tens of
 nanoamperes, wakes on EN, trims its own input offset with a 6-bit current DAC
-whose code a successive-approximation search finds in about 4.4 us, and then
+whose code a successive-approximation search finds in about 3.9 us, and then
 drives the pixel's reset and signal levels (0.2 to 0.6 V) into the ADC's
 2 pF sampling capacitor behind a 500 ohm switch. The op-amp and the trim DAC
 are the drawn core. Every NMOS there is an enclosed gate in a p+ guard ring,
@@ -20,7 +20,10 @@ an enclosed-gate NMOS common-source output stage. The DAC steers PMOS unit
 currents between the two sides of the first-stage load. A PMOS preamp ahead
 of a StrongARM latch reads the sign of the output during the search, and
 four NMOS switches set the op-amp's inputs for each phase. The logic is
-synthesisable SystemVerilog on sky130_fd_sc_hd cells.
+synthesisable SystemVerilog on sky130_fd_sc_hd cells. The loop, measured by
+double injection between OUT and the feedback switch, keeps at least 60
+degrees of phase margin and 10 dB of gain margin at every corner and input
+level, so the output does not ring on the sampling capacitor.
 
 2. Pins
 =======
@@ -185,7 +188,7 @@ loop broken between OUT and S3, and the model's fit from 100 kHz to twice the
 unity-gain frequency, come from the same run. The dashed line marks unity
 gain, where the phase margin is read, and the dotted line the -180 degree
 crossing, where the gain margin is read. Above about 100 MHz the loop gain
-levels out near gm1 Rz / 2, about 35 dB under unity, which the model does not
+levels out near gm1 Rz / 2, 35 to 40 dB under unity, which the model does not
 carry and the step does not reach.
 
 .. image:: loop_tt.png
@@ -225,9 +228,11 @@ DAC steers.
 
 ``make yield`` calibrates the model with the logic in d_cosim over 10,000
 seeded mismatch draws at each corner, with the op-amp offset, the DAC's bit
-weights, the half cell and the latch offset drawn from the kit's matching
-constants. The summary below is from the run recorded in doc/yield.rst, which
-also gives the constants, the worst draws and every failure.
+weights and the half cell drawn from the kit's matching constants and the
+latch offset from the latch bench's sigma over 30 mismatch samples at the
+corner. The summary below is from the run of 2026-12-23 recorded in
+doc/yield.rst, which also gives the constants, the worst draws and every
+failure.
 
 .. list-table::
    :header-rows: 1
@@ -241,24 +246,25 @@ also gives the constants, the worst draws and every failure.
    * - tt
      - 10,000
      - 100%
-     - 0.904 mV
-     - 0.298 mV
-     - 0.165 mV
+     - 1.004 mV
+     - 0.293 mV
+     - 0.166 mV
    * - ss_cold
      - 10,000
      - 100%
-     - 0.929 mV
-     - 0.266 mV
-     - 0.155 mV
+     - 0.806 mV
+     - 0.241 mV
+     - 0.139 mV
    * - ff_hot
      - 10,000
      - 100%
-     - 0.920 mV
-     - 0.338 mV
-     - 0.183 mV
+     - 1.011 mV
+     - 0.353 mV
+     - 0.202 mV
 
-The worst draws carry latch offsets of +2 to +5 mV. The pedestal keeps almost
-every search off the DAC's MSB step (codes 33 to 38 are found), so the run
+The worst draws carry latch offsets of 2.5 to 7.2 mV, which the pre-gain of
+11 to 18 reduces to under 0.4 mV. The pedestal keeps almost every search off
+the DAC's MSB step (codes 30 to 36 are found in the worst draws), so the run
 says little about that step's DNL.
 
 .. image:: yield.png

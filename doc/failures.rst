@@ -247,6 +247,8 @@ step rang at about 20 MHz, which was the slow tail behind failure 19 and most
 of the output noise. LD1 also carried 1,588 um2 of CS gate, more than Cc.
 Rz is now 1.5 kohm (l = 4 um), the CS stage and load were resized (failure
 24), and the gain margin is over 10 dB at every corner and crossing.
+With the tail gone, the model's pole pair carries the step, and the model
+agrees within 8.9% at every corner (model bench of ``make yield``).
 
 24. Gain lost at VOUT = 0.2 V as rings came off the CS stage
 ============================================================
@@ -267,3 +269,14 @@ A tail of six units settled the step in 158 ns at ss_cold but raised the
 pair's gm at ss_cold, and the span bench gave 20.05 mV there against the
 20 mV row (schematic). The tail is five units, which gives 23.0 mV and
 settles in 164 ns at ss_cold on the schematic.
+
+26. Logic bench expecting the old schedule
+==========================================
+
+With WAKE at 11 cycles and every RESET at one cycle, the sign-off run's
+logic bench failed 201 checks, all of them TRK rising at edge 37 and READY at
+edge 40 against 41 and 44. The directed testbench and ossad_meas.logic had
+been moved to the new schedule, but the co-simulation monitor
+(benches/logic/logic_monitor.sv) holds its own copy of the two edges. Its
+defaults are now 37 and 40, and ``signoff sim signoff/ossad.toml logic``
+passes.

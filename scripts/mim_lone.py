@@ -14,40 +14,15 @@ import klayout.db as db  # noqa: E402
 import pmos  # noqa: E402
 from drawing import label  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from extract_opamp import EXTRACT, shielded_tech  # noqa: E402
+
 BUILD   = ROOT / "build" / "mim"
 KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 TECH    = KIT / "magic" / "sky130A.tech"
 MAGICRC = KIT / "magic" / "sky130A.magicrc"
 MODELS  = KIT / "combined" / "continuous"
 FREQ    = 1e6
-
-# sky130A.tech puts cap1 (capm) after every metal. Here it sits between metal3 and metal4, and
-# cap2 between metal4 and metal5, so each capm shields its plates from each other.
-SHIELDED_ORDER = ["dwell", "well", "active", "locali", "metal1", "metal2", "metal3", "cap1",
-                  "metal4", "cap2", "metal5", "metali", "block", "comment"]
-
-# Copied from signoff's extract.tcl for ossad_opamp, so the parasitics match the sign-off netlist
-EXTRACT = """crashbackups stop
-if {{[catch {{
-{tech}drc off
-gds read "{gds}"
-if {{[cellname list exists "{cell}"] eq 0}} {{ error {{the cell was not read}} }}
-load "{cell}"
-select top cell
-expand
-puts "UNIT [cif scale out]"
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o {cell}.spice
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
-quit -noprompt
-"""
 
 # The combined tt section, cut to what the MIM model reads
 DECK = """* {title}
@@ -102,17 +77,6 @@ def draw(side):
 # ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
-def shielded_tech():
-    path = BUILD / "shielded" / "sky130A.tech"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    order = "".join(f" planeorder {plane:<8} {index}\n" for index, plane in enumerate(SHIELDED_ORDER))
-    text, count = re.subn(r"(?:^ planeorder \S+\s+\d+\n)+", order, TECH.read_text(), flags=re.M)
-    if count != 1:
-        sys.exit(f"{TECH}: expected one planeorder block, found {count}")
-    path.write_text(text)
-    return path
-
-
 def extract(cell_name, gds, folder, tech=None):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "extract.tcl"
@@ -173,7 +137,9 @@ def fit(rows):
 
 
 def main(sides):
-    tech = shielded_tech()
+    shielded = BUILD / "shielded"
+    shielded.mkdir(parents=True, exist_ok=True)
+    tech = shielded_tech(TECH, shielded)
     plates = {"kit": [], "shielded": []}
     for side in sides:
         cell_name, gds, top_area, top_edge = draw(side)

@@ -43,49 +43,56 @@ The sources are laid out as follows.
 ## 2 Results
 
 The op-amp and the trim DAC are simulated from their layouts, extracted by
-Magic with capacitance; the reference, switches, latch and interface cells
+Magic with capacitance (the op-amp by `make extract`, with the MIM's cap
+plane between its metals so that the plates are not counted twice); the reference, switches, latch and interface cells
 are schematics with junction areas and estimated wire loads. That mix is
 called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
-these sources in the clean-clone CI run of section 5 (2026-12-23); both ended
-SIGNOFF OPEN, with the items of signoff/pending open (section 4). Offset rows are the worst of 10 fixed-seed
+these sources in the clean-clone CI run of section 5 (2026-12-23):
+signoff/ossad.toml ended SIGNOFF PASS, and signoff/ossad_core.toml SIGNOFF
+OPEN with only its poly.11 item open (section 4). Offset rows are the worst of 10 fixed-seed
 mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). The datasheet, doc/datasheet.rst,
 gives the least, typical and greatest figure of every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| settle | step.settle_ns | at most 300 ns | 240.3 ns | ss_cold | extracted core |
-| wake | wake.wake_us | at most 5 us | 4.33 us | tt | extracted core |
-| residual_offset | offset.residual_mv | at most 1.5 mV | 0.74 mV | ff_hot sample 4 | extracted core |
-| phase_margin | loop.pm_deg | at least 55 deg | 66.9 deg | ff_hot, 0.6 V | extracted core |
-| dc_gain | loop.gain_db | at least 66 dB | 70.6 dB | ff_hot, 0.2 V | extracted core |
-| active_current | supply.active_ua | at most 400 uA | 218.0 uA | tt | extracted core, logic as kit-cell transistors |
-| powerdown_current | powerdown.pd_ua | at most 1 uA | 0.027 uA | ff_hot | extracted core |
-| function_tt | wake.error_mv | at most 1.9 mV | 0.46 mV | tt | extracted core |
-| function | wake.error_mv | at most 1.9 mV | 0.53 mV | ff_hot | extracted core |
+| settle | step.settle_ns | at most 300 ns | 159.0 ns | ss_cold | extracted core |
+| wake | wake.wake_us | at most 5 us | 3.93 us | tt | extracted core |
+| residual_offset | offset.residual_mv | at most 1.5 mV | 0.65 mV | ff_hot sample 9 | extracted core |
+| phase_margin | loop.pm_deg | at least 55 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
+| dc_gain | loop.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
+| active_current | supply.active_ua | at most 400 uA | 248.9 uA | tt | extracted core, logic as kit-cell transistors |
+| powerdown_current | powerdown.pd_ua | at most 1 uA | 0.018 uA | ff_hot | extracted core |
+| function_tt | wake.error_mv | at most 1.9 mV | 0.36 mV | tt | extracted core |
+| function | wake.error_mv | at most 1.9 mV | 0.40 mV | ff_hot | extracted core |
 | bias_startup | startup.start_us | at most 1 us | 0.26 us | ss_cold | extracted core |
-| model_agreement | model.settle_error_pct | at most 20% | 20.16%, missed | ss_cold | model against extracted core |
+| model_agreement | model.settle_error_pct | at most 20% | 8.9% | ss_cold | model against extracted core |
 | logic_bench | logic.failures | at most 0 | 0 | tt | model, logic in Icarus |
 | logic_reset | logic.unknowns | at most 0 | 0 | tt | logic in Icarus |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 7.99 ns | slow corner | routed logic |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.155 ns | fast corner | routed logic |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 7.73 ns | slow corner | routed logic |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.154 ns | fast corner | routed logic |
 | flow_violations | flow.violations | at most 0 | 0 | | routed logic |
-| opamp_gain | opamp.gain_db | at least 66 dB | 70.6 dB | ff_hot, 0.2 V | extracted op-amp |
-| trim_span | span.span_mv | at least 20 mV | 24.4 mV | ss_cold | extracted DAC |
-| pretrim_offset (stretch) | offset.pretrim_mv | none | 1.2 to 6.7 mV | all corners | extracted core |
-| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.46 mV | tt sample 2 | extracted core |
-| settle_200 (stretch) | step.settle_ns | at most 200 ns | 240.3 ns, missed | ss_cold | extracted core |
+| opamp_gain | opamp.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted op-amp |
+| trim_span | span.span_mv | at least 20 mV | 23.0 mV | ss_cold | extracted DAC |
+| pretrim_offset (stretch) | offset.pretrim_mv | none | 1.9 to 5.6 mV | all corners | extracted core |
+| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.49 mV | tt sample 2 | extracted core |
+| settle_200 (stretch) | step.settle_ns | at most 200 ns | 159.0 ns | ss_cold | extracted core |
+| phase_margin_60 (stretch, own) | loop.pm_deg | at least 60 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
+| gain_margin_10 (stretch, own) | loop.gm_db | at least 10 dB | 11.4 dB | ff_hot, 0.6 V | extracted core, double injection |
+| dc_gain_69 (stretch, own) | loop.gain_db | at least 69 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
+| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 312 uV, missed | ff_hot | extracted core, .noise in TRACK |
 
 The offset before trim includes a deliberate 4-code pedestal of the DAC (about
 +3.4 mV at tt), which keeps the typical part off the DAC's MSB transition;
 the op-amp's own systematic offset is under 0.2 mV.
 
-The model agrees with the extracted core within 10.4% at tt and 5.6% at
-ff_hot, and misses at ss_cold by 0.16%: after slewing, the transistors show a
-slow tail of about 0.6 mV that no linear part of the model carries. The three
-attempts are recorded in doc/failures.rst (19), and the row stays on
-signoff/pending with its best figure. The logic bench runs the logic in
+The loop is measured by double injection at the break between OUT and S3,
+and the design holds 60 degrees of phase margin and 10 dB of gain margin at
+every corner, crossing and input level on the extracted core (stretch rows
+phase_margin_60 and gain_margin_10, and doc/design_review.rst section 3 for
+the crossings and the mismatch run). The model is fitted to that loop gain
+and agrees with the extracted core at every corner. The logic bench runs the logic in
 Icarus against the model through d_cosim: 25 offsets from -8 to 70 LSB
 (x = n + 0.45 and n + 0.55 for several n), EN falling after every CLK edge of
 a wake-up, 24 runt EN pulses and drops at seeded random phases, and CLK
@@ -102,7 +109,7 @@ The planted faults and the rows that catch them are listed below.
 | tests/faults/dac_polarity.patch | steering gate drives swapped, schematic and layout alike | function_tt |
 | tests/faults/pair_finger_swap.patch | two units of the input pair with their gates swapped in the layout | lvs (ossad_core) |
 | tests/faults/sar_inverted.patch | the SAR decision inverted in the RTL | logic_bench (201 failed checks) |
-| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_agreement (101% at tt on a patched copy); open, because signoff judges a fault only on a row that passes without it |
+| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | phase_margin (30.5 deg at ff_hot) |
 
 The drawn cells are shown below, made by `make pictures` from the GDS that
 `make layout` writes (doc/ossad_opamp.png and doc/ossad_trimdac.png are
@@ -112,7 +119,7 @@ ossad_opamp.area_um2 and ossad_trimdac.area_um2 of
 
 | Cell | Size | Area | Content |
 |---|---|---|---|
-| ossad_opamp | 187.5 x 89.2 um | 16,720 um2 | pair (20 + 20 fingers, cross-coupled common centroid), mirrors, load pair (7 + 7 rings, common centroid in a dummy frame), CS stage (30 rings), enable switches, Cc 5 pF MIM, Rz |
+| ossad_opamp | 179.7 x 84.7 um | 15,216 um2 | pair (20 + 20 fingers of 7.5 um, cross-coupled common centroid), mirrors (5 tail and 12 output units), load pair (6 + 6 rings a 3 L 3, common centroid in a dummy frame), CS stage (32 rings), enable switches, Cc 5.7 pF MIM, Rz 1.5 kohm |
 | ossad_trimdac | 45.8 x 44.9 um | 2,056 um2 | 148 units of 0.42/6 um in a common-centroid array with a dummy ring, steering switches scaled with bit weight |
 
 ![ossad_opamp](doc/ossad_opamp.png)
@@ -165,11 +172,10 @@ signoff checks no enclosed gate, tests/test_enclosed_gates.py reads both GDS
 files and fails on any NMOS gate without a hole, with no drain in its hole,
 or outside a p+ ring, and catches a planted rectangular NMOS in a copy.
 
-signoff/pending holds four items, each with its best figure and reason:
-model_agreement at ss_cold (20.16% against 20%, after three recorded
-attempts), the Miller-capacitor fault (judged only once model_agreement
-passes), poly.11 on the op-amp's enclosed gates, and the unverified MIM plate
-coupling in the op-amp's extraction. Every part of the specification is
+signoff/pending holds three items, each with its figure and reason: poly.11
+on the op-amp's enclosed gates, the near-supply variant (ossad_folded, whose
+locked rows are copied but not built yet), and the noise_200 stretch aim
+(219 to 312 uV rms against 200). Every part of the base specification is
 built.
 
 ## 5 Tests and run time
@@ -199,13 +205,16 @@ clone with an empty HOME (8 cores):
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| `signoff run signoff/ossad.toml`, whole (spec 1,647 s, faults 546 s) | not measured apart | 36.6 min |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.6 min |
-| .ci/run, all of it | 220 min | 37.9 min |
+| `signoff run signoff/ossad.toml`, whole | not measured apart | 33.6 min for its spec (1,857 s) and faults (159 s) checks |
+| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.5 min for its checks (30 s) |
+| .ci/run, all of it | 227 min | 35.3 min |
 
-That run (2026-12-23, ending 08:22 UTC) ended SIGNOFF OPEN for both
-configurations and printed the pending list. Its run folders made the
-datasheet's tables and plots. CI is over its 30-minute aim. The supply bench,
-now at reltol 1e-4, took about 20 minutes alone in a scratch run and sets the
-length of the spec check; the faults add 9 minutes, most of it the Miller
-fault's rerun of the model bench at three corners.
+That run (2026-12-23, ending 19:10 UTC) was made in a clone outside /work, so
+signoff's lock check had no ../shared/lock to compare and was not applicable;
+the lock check passed in the sign-off runs of the working tree. It ended
+SIGNOFF PASS for signoff/ossad.toml and SIGNOFF OPEN for
+signoff/ossad_core.toml and printed the pending list. Its run folders made
+the datasheet's tables and plots. CI is over its 30-minute aim. The supply
+bench, at reltol 1e-4, sets the length of the spec check; the faults took
+2.7 minutes, now that the Miller fault reruns the short loop bench rather
+than the model bench.
