@@ -68,12 +68,15 @@ def margins(hz, gain, gain_margin=True):
     if not falls:
         raise MeasureError("the loop gain never falls through 0 dB in the sweep")
     ugf = _between(hz, magnitude, falls[0], 0.0)
-    margin = min(180 + float(np.interp(0.0, magnitude[[index + 1, index]], phase[[index + 1, index]]))
-                 for index in crossings)
 
-    first = 180 + float(np.interp(0.0, magnitude[[falls[0] + 1, falls[0]]],
-                                  phase[[falls[0] + 1, falls[0]]]))
-    result = {"gain_db": float(magnitude[0]), "ugf_hz": ugf, "pm_deg": margin, "pm_first_deg": first}
+    def margin_at(index):
+        # phase at 0 dB between points index and index + 1, either way through
+        pair = [index + 1, index] if magnitude[index] > magnitude[index + 1] else [index, index + 1]
+        return 180 + float(np.interp(0.0, magnitude[pair], phase[pair]))
+
+    result = {"gain_db": float(magnitude[0]), "ugf_hz": ugf,
+              "pm_deg": min(margin_at(index) for index in crossings),
+              "pm_first_deg": margin_at(falls[0])}
     if not gain_margin:
         return result
 

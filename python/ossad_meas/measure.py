@@ -119,7 +119,8 @@ def last_exit(t, y, center, band, start, stop):
 
 
 def excursion_after_entry(t, y, center, band, start, stop):
-    """Largest |y - center| after y first enters the band, or 0 if it never leaves again."""
+    """Largest |y - center| from y's first entry into the band on (at most band if it
+    stays inside), or the last |y - center| if it never enters."""
     times, values = window(t, y, start, stop)
     error = np.abs(values - center)
     inside = np.nonzero(error <= band)[0]
