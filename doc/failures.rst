@@ -280,3 +280,13 @@ been moved to the new schedule, but the co-simulation monitor
 (benches/logic/logic_monitor.sv) holds its own copy of the two edges. Its
 defaults are now 37 and 40, and ``signoff sim signoff/ossad.toml logic``
 passes.
+
+27. Miller fault's layout stopped on an assertion
+=================================================
+
+The planted Miller fault draws Cc 37.76 um square. Its ``make layout`` stopped
+on the assertion that OUT's drop from the output-source bus lands on the MIM's
+bottom plate, because the drop was placed at the bus's east end, which lies
+beyond the smaller plate. The drop is now placed at the nearer of the bus's
+and the plate's east ends, which leaves the drawn op-amp unchanged, and the
+fault's build runs and is caught by phase_margin.
