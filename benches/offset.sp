@@ -3,8 +3,10 @@ OSSAD residual offset after trim across the input range
 * offset.sp : offset before and after trim, whole circuit
 * ==============================================================================
 * After READY, VIN steps through 0.4, 0.2 and 0.6 V. The offset before trim is
-* taken in the cycle before the first INTEGRATE, where the op-amp has followed
-* VCAL at mid-code with the half cell on (zero net trim) since WAKE began.
+* the op-amp's own at zero net trim (code 35.5, the pedestal counted). WAKE
+* holds code 32 with the half cell on, 8 units below zero net trim, and the
+* cycle before the first INTEGRATE and the trimmed code at 0.4 V give the two
+* points that take that offset to zero net trim.
 
 .include benches/whole_circuit.inc
 .include benches/logic_cosim.inc
@@ -15,7 +17,7 @@ VSRC   src  0 pwl(0 0.4 5.9u 0.4 5.902u 0.2 7.1u 0.2 7.102u 0.6)
 .option reltol=1e-5
 .control
 set num_threads=1
-save v(en) v(ready) v(src) v(samp) v(vout) v(vcal) v(zero)
+save v(en) v(ready) v(src) v(samp) v(vout) v(vcal) v(zero) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(half)
 tran 0.5n 8.3u
 let vin      = v(src)
 let vsamp    = v(samp)
@@ -24,9 +26,16 @@ let vcal     = v(vcal)
 let en       = v(en)
 let ready    = v(ready)
 let wake_end = v(zero)
+let b5       = v(b5)
+let b4       = v(b4)
+let b3       = v(b3)
+let b2       = v(b2)
+let b1       = v(b1)
+let b0       = v(b0)
+let half     = v(half)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata offset.dat en ready vin vsamp vout vcal wake_end
+wrdata offset.dat en ready vin vsamp vout vcal wake_end b5 b4 b3 b2 b1 b0 half
 .endc
 .end

@@ -1,10 +1,11 @@
-OSSAD trim span at codes 0 and 63
+OSSAD trim reach about zero net trim
 * ==============================================================================
-* span.sp : input-referred offset of the trim DAC's end codes
+* span.sp : input-referred trim reach each side of zero net trim
 * ==============================================================================
 * The buffer follows VIN = 0.4 V in TRACK; VOUT - VIN at each code is the
-* input-referred offset that the code adds, less the op-amp's own. Mid-code
-* is code 32 with the half cell on, which nets 31.5 codes.
+* input-referred offset. Zero net trim is code 36 with the half cell on: 36
+* units on LD1 against 27 + 8 + 1 on LD2, the eight being the DAC's pedestal.
+* Codes 0 and 63 are taken with the half cell off, as the search leaves them.
 
 .include spice/ossad_top.spice
 .include spice/ossad_bias.spice
@@ -32,10 +33,14 @@ VH  half 0 0
 .option reltol=1e-6
 .control
 set num_threads=1
+
+* code 0
 op
 let os_code0_mv = 1000*(v(out) - v(vin))
 print os_code0_mv
 set code0 = $&os_code0_mv
+
+* code 63
 foreach bit VB5 VB4 VB3 VB2 VB1 VB0
   alter $bit dc = $&v(vddd)
 end
@@ -43,22 +48,24 @@ op
 let os_code63_mv = 1000*(v(out) - v(vin))
 print os_code63_mv
 set code63 = $&os_code63_mv
-foreach bit VB4 VB3 VB2 VB1 VB0
+
+* zero net trim, code 36 (100100) with the half cell
+foreach bit VB4 VB3 VB1 VB0
   alter $bit dc = 0
 end
 alter VH dc = $&v(vddd)
 op
-let os_mid_mv = 1000*(v(out) - v(vin))
+let os_zero_mv = 1000*(v(out) - v(vin))
 let lsb_mv = ($code0 - $code63)/63
-print os_mid_mv lsb_mv
+print os_zero_mv lsb_mv
 
-* span: the smaller reach each side of mid-code
-let reach_low_mv  = $code0 - os_mid_mv
-let reach_high_mv = os_mid_mv - $code63
+* reach each side of zero net trim; span is the smaller
+let reach_low_mv  = $code0 - os_zero_mv
+let reach_high_mv = os_zero_mv - $code63
 let span_mv = reach_low_mv
 if reach_high_mv < reach_low_mv
   let span_mv = reach_high_mv
 end
-print span_mv
+print reach_low_mv reach_high_mv span_mv
 .endc
 .end

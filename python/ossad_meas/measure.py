@@ -229,10 +229,62 @@ def wake(t, en, ready, vin, vsamp):
 # ------------------------------------------------------------------------------
 # offset and tid: offset before trim and residual after it
 # ------------------------------------------------------------------------------
-def pretrim(t, vout, vcal, wake_end):
+def dac_units(t, bits, half, when, threshold, pedestal):
+    """LD1 less LD2 in DAC units at time when: the code's units against the
+    others, the pedestal and the half cell. bits run from the MSB down."""
+    def level(y, name):
+        return int(value_at(t, y, when, name) > threshold)
+
+    code = sum(level(bit, f"bit {len(bits) - 1 - k}") << (len(bits) - 1 - k) for k, bit in enumerate(bits))
+    return 2 * code - ((1 << len(bits)) - 1) - pedestal - level(half, "half")
+
+
+def pretrim(t, en, ready, vin, vsamp, vout, vcal, wake_end, bits, half, pedestal):
+    """The op-amp's own offset at zero net trim, from two points of the DAC's line.
+
+    The WAKE code gives VOUT - VCAL in the window before wake_end, and the
+    trimmed code gives VSAMP - VIN at the end of the plateau at VCAL's level.
+    Their difference over the difference in units is the offset of one unit,
+    which takes the WAKE figure to zero net trim.
+    """
+    threshold = logic_threshold(en, "en")
     stop = edge(t, wake_end, "wake_end")
-    offset = time_mean(t, vout - vcal, stop - PRETRIM_SPAN, stop, "the window before wake_end")
-    return {"pretrim_mv": offset * 1e3}
+    wake = time_mean(t, vout - vcal, stop - PRETRIM_SPAN, stop, "the window before wake_end")
+    wake_units = dac_units(t, bits, half, stop - PRETRIM_SPAN / 2, threshold, pedestal)
+
+    # A level's value is taken at its last quiet sample, which can lie up to
+    # LEVEL_BAND into the next edge, so the nearest plateau is taken.
+    level = float(np.mean(vcal))
+    ready_at = edge(t, ready, "ready", after=edge(t, en, "en"))
+    found = [(abs(value - level), end) for begin, end, value
+             in levels(t, vin, ready_at, LEVEL_BAND, PLATEAU_MIN)]
+    if not found or min(found)[0] > 0.5 * STEP_MIN:
+        raise MeasureError(f"no vin plateau at VCAL's {level:.4g} V follows READY at {_us(ready_at)}")
+    end = min(found)[1]
+    trimmed = time_mean(t, vsamp - vin, end - PLATEAU_TAIL, end, "the plateau at VCAL")
+    trimmed_units = dac_units(t, bits, half, end, threshold, pedestal)
+
+    if trimmed_units == wake_units:
+        raise MeasureError(f"the WAKE and trimmed codes give the same {wake_units} units")
+    unit = (wake - trimmed) / (trimmed_units - wake_units)
+    if unit <= 0:
+        raise MeasureError(f"more units on LD1 do not lower the offset ({unit * 1e3:.3g} mV a unit)")
+    own = wake + unit * wake_units
+    return {"pretrim_mv": own * 1e3, "pedestal_mv": (wake - own) * 1e3, "lsb_mv": 2 * unit * 1e3}
+
+
+def reset_residue(t, en, vout, vcal, zero, bits, half, pedestal, own, unit):
+    """Largest |VOUT - VCAL| at the end of a RESET less the offset of that
+    bit's trial code, own - unit * units, which is what the previous
+    INTEGRATE's excursion leaves unsettled."""
+    threshold = logic_threshold(en, "en")
+    rises = crossings(t, zero, logic_threshold(zero, "zero"), 1)
+    if not rises.size:
+        raise MeasureError("zero never rises")
+    residues = [time_mean(t, vout - vcal, float(rise) - RESET_SPAN, float(rise), "the end of a RESET")
+                - (own - unit * dac_units(t, bits, half, float(rise) - RESET_SPAN / 2, threshold, pedestal))
+                for rise in rises]
+    return {"reset_residue_mv": max(abs(residue) for residue in residues) * 1e3}
 
 
 def reset_residuals(t, vout, vcal, zero):
@@ -255,7 +307,8 @@ def residual(t, en, ready, vin, vsamp):
                            f"at {_us(ready_at)}, {PLATEAU_COUNT} are needed")
     offsets = [time_mean(t, vsamp - vin, end - PLATEAU_TAIL, end, "a plateau's window")
                for begin, end, level in found]
-    return {"residual_mv": max(abs(offset) for offset in offsets) * 1e3}
+    return {"residual_mv": max(abs(offset) for offset in offsets) * 1e3,
+            "level_spread_mv": (max(offsets) - min(offsets)) * 1e3}
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import sys
+from pathlib import Path
 
 from . import loop, measure
 from .table import MeasureError, read_table
@@ -11,15 +13,30 @@ from .table import MeasureError, read_table
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+BITS = ["b5", "b4", "b3", "b2", "b1", "b0"]
+DAC_SCHEMATIC = Path(__file__).resolve().parents[2] / "spice" / "ossad_trimdac.spice"
+
 COLUMNS = {
     "step":      ["vin", "vsamp"],
     "wake":      ["en", "ready", "vin", "vsamp", "vout", "vcal", "zero"],
-    "offset":    ["en", "ready", "vin", "vsamp", "vout", "vcal", "wake_end"],
+    "offset":    ["en", "ready", "vin", "vsamp", "vout", "vcal", "wake_end", *BITS, "half"],
     "supply":    ["en", "cal", "trk", "i_vdda", "i_vddd"],
     "powerdown": ["en", "i_vdda"],
     "noise":     ["onoise"],
 }
 STARTUP_FILES = ["startup_en.dat", "startup_ramp.dat"]
+
+
+def pedestal_units(path=DAC_SCHEMATIC):
+    """Units that the DAC always puts on LD2, counted in its schematic."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    count = len(re.findall(r"^XUP_\d+\s", text, re.M | re.I))
+    if not count:
+        raise MeasureError(f"{path}: no pedestal units (XUP_n)")
+    return count
 
 
 def figures(bench, paths):
@@ -53,8 +70,14 @@ def figures(bench, paths):
 
     # offset
     result = measure.residual(t, columns["en"], columns["ready"], columns["vin"], columns["vsamp"])
-    result.update(measure.pretrim(t, columns["vout"], columns["vcal"], columns["wake_end"]))
+    bits, pedestal = [columns[bit] for bit in BITS], pedestal_units()
+    result.update(measure.pretrim(t, columns["en"], columns["ready"], columns["vin"], columns["vsamp"],
+                                  columns["vout"], columns["vcal"], columns["wake_end"],
+                                  bits, columns["half"], pedestal))
     result.update(measure.reset_residuals(t, columns["vout"], columns["vcal"], columns["wake_end"]))
+    result.update(measure.reset_residue(t, columns["en"], columns["vout"], columns["vcal"],
+                                        columns["wake_end"], bits, columns["half"], pedestal,
+                                        result["pretrim_mv"] * 1e-3, result["lsb_mv"] * 0.5e-3))
     return result
 
 
