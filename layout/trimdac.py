@@ -82,15 +82,17 @@ def array_row(cell, lefts, y, nets):
 # ------------------------------------------------------------------------------
 # Common-centroid placement
 # ------------------------------------------------------------------------------
-def dac_placement(rows=35, columns=4):
+def dac_placement(columns=4):
     """Net of every active place, grid[row][column], row 0 at the bottom."""
+    # Quads mirrored about both axes, dealt out from the centre by weight,
+    # with the odd bits and the half cell on the middle row.
+    quads = {"IBIAS": 15, "U5": 8, "U4": 4, "U3": 2, "UP": 2, "U2": 1}
+    total = sum(quads.values())
+    middle = total // (columns // 2)
+    rows = 2 * middle + 1
     grid = [[None] * columns for _ in range(rows)]
-    middle = rows // 2
     grid[middle] = ["U1", "U0", "UH", "U1"]
 
-    # Quads mirrored about both axes, dealt out from the centre by weight.
-    quads = {"IBIAS": 17, "U5": 8, "U4": 4, "U3": 2, "UP": 2, "U2": 1}
-    total = sum(quads.values())
     sites = sorted(((c, r) for r in range(middle) for c in range(columns // 2)),
                    key=lambda s: ((columns / 2 - 0.5 - s[0]) * UNIT_PITCH) ** 2
                    + ((middle - s[1]) * ROW_PITCH) ** 2)

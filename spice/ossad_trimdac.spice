@@ -11,10 +11,11 @@
 * gate line to VDDA when off
 XMPEN  IBIAS   EN   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Diode of 68 units takes the 10 uA sink, for a span of +-23 mV at ss_cold. It is drawn from the unit itself,
+* Diode of 60 units takes the 10 uA sink, for a reach of 22.8 mV each side of zero net trim at ss_cold,
+* where the pair's gm/Id makes it least. It is drawn from the unit itself,
 * because narrow-width effects make the ratio of unlike devices unreliable.
 * Their shared mismatch draw only scales the span.
-XMD    IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=68 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMD    IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=60 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Unit sources
