@@ -26,6 +26,7 @@ START_BAND    = 0.05
 RAMP_START    = 0.01
 WINDOW_SKIP   = 100e-9
 WINDOW_MIN    = 500e-9
+CYCLE_SLACK   = 0.01
 PD_DELAY      = 1e-6
 PD_SPAN       = 1e-6
 
@@ -362,24 +363,41 @@ def startup(enable, ramp):
 # ------------------------------------------------------------------------------
 # supply: active current in the search and in tracking
 # ------------------------------------------------------------------------------
-def high_window(t, y, name, after):
+def clock_period(t, clk):
+    rises = crossings(t, clk, logic_threshold(clk, "clk"), 1)
+    if rises.size < 3:
+        raise MeasureError(f"clk rises {rises.size} times, at least 3 are needed")
+    return float(np.median(np.diff(rises)))
+
+
+def high_window(t, y, name, after, period):
     rise = edge(t, y, name, 1, after)
     falls = crossings(t, y, logic_threshold(y, name), -1)
     falls = falls[falls > rise]
     stop = float(falls[0]) if falls.size else float(t[-1])
     start = rise + WINDOW_SKIP
+
+    # CAL rises through the enable gate and falls from its flop, so a window
+    # between its edges can be a fraction of a nanosecond short of whole
+    # cycles. Counting allows 1% of a period for that.
+    cycles = np.floor((stop - start) / period + CYCLE_SLACK)
+    stop = min(stop, start + cycles * period)
     if stop - start < WINDOW_MIN:
-        raise MeasureError(f"{name} is high for {(stop - start) * 1e9:.4g} ns past its first "
-                           f"{WINDOW_SKIP * 1e9:.0f} ns, at least {WINDOW_MIN * 1e9:.0f} ns "
-                           "are needed")
+        raise MeasureError(f"{name} is high for {max(stop - start, 0) * 1e9:.4g} ns of whole "
+                           f"clock cycles past its first {WINDOW_SKIP * 1e9:.0f} ns, at least "
+                           f"{WINDOW_MIN * 1e9:.0f} ns are needed")
     return start, stop
 
 
-def supply(t, en, cal, trk, i_vdda, i_vddd):
+def supply(t, en, clk, cal, trk, i_vdda, i_vddd):
     enable = edge(t, en, "en")
+    period = clock_period(t, clk)
+    search_window = high_window(t, cal, "cal", enable, period)
+    track_window = high_window(t, trk, "trk", enable, period)
+
     total = i_vdda + i_vddd
-    search = time_mean(t, total, *high_window(t, cal, "cal", enable), "the search window")
-    track = time_mean(t, total, *high_window(t, trk, "trk", enable), "the track window")
+    search = time_mean(t, total, *search_window, "the search window")
+    track = time_mean(t, total, *track_window, "the track window")
     return {
         "active_ua": max(search, track) * 1e6,
         "search_ua": search * 1e6,

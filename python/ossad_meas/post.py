@@ -20,7 +20,7 @@ COLUMNS = {
     "step":      ["vin", "vsamp"],
     "wake":      ["en", "ready", "vin", "vsamp", "vout", "vcal", "zero"],
     "offset":    ["en", "ready", "vin", "vsamp", "vout", "vcal", "wake_end", *BITS, "half"],
-    "supply":    ["en", "cal", "trk", "i_vdda", "i_vddd"],
+    "supply":    ["en", "clk", "cal", "trk", "i_vdda", "i_vddd"],
     "powerdown": ["en", "i_vdda"],
     "noise":     ["onoise"],
 }
@@ -63,7 +63,7 @@ def figures(bench, paths):
         result.update(measure.reset_residuals(t, columns["vout"], columns["vcal"], columns["zero"]))
         return result
     if bench == "supply":
-        return measure.supply(t, columns["en"], columns["cal"], columns["trk"],
+        return measure.supply(t, columns["en"], columns["clk"], columns["cal"], columns["trk"],
                               columns["i_vdda"], columns["i_vddd"])
     if bench == "powerdown":
         return measure.powerdown(t, columns["en"], columns["i_vdda"])
