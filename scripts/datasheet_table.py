@@ -88,6 +88,7 @@ MODEL_FIGURES = [
     ("model_half_lsb", "half cell", "LSB"), ("model_e5", "bit 5 weight error", ""),
     ("model_e0", "bit 0 weight error", ""), ("model_ron", "S1 resistance", "ohm"),
     ("model_iq", "VDDA current in TRACK", "A"), ("loop_fit_rms", "loop fit RMS log error", ""),
+    ("pm_model_deg", "phase margin of the fitted loop", "deg"),
     ("settle_transistor_ns", "settling, extracted core", "ns"),
     ("settle_model_ns", "settling, model", "ns"), ("settle_error_pct", "difference", "%"),
 ]

@@ -49,6 +49,26 @@ def test_loop_fit_needs_the_band():
         model.loop_fit(hz[keep], gains[keep], 6000.0, 9e6)
 
 
+def test_fitted_margin_known_loops():
+    # double real pole (q2 = 0.5) taking 30 degrees at a 10 MHz crossing
+    crossing = 10e6
+    f2 = crossing / math.tan(math.radians(15))
+    gbw = crossing / math.cos(math.radians(15)) ** 2
+    assert model.fitted_margin({"a0": 6000.0, "gbw": gbw, "f2": f2, "q2": 0.5}) == pytest.approx(60.0, abs=0.1)
+
+    # pole pair far out: the dominant pole alone
+    assert model.fitted_margin({"a0": 6000.0, "gbw": 9e6, "f2": 1e12, "q2": 0.5}) == pytest.approx(90.0, abs=0.1)
+
+
+def test_fitted_margin_rejects_bad_fits():
+    with pytest.raises(MeasureError, match="no fitted q2"):
+        model.fitted_margin({"a0": 6000.0, "gbw": 9e6, "f2": 25e6})
+    with pytest.raises(MeasureError, match="not finite"), np.errstate(invalid="ignore"):
+        model.fitted_margin({"a0": 6000.0, "gbw": 9e6, "f2": 25e6, "q2": float("nan")})
+    with pytest.raises(MeasureError, match="never falls"):
+        model.fitted_margin({"a0": 6000.0, "gbw": 1e13, "f2": 1e14, "q2": 0.5})
+
+
 # ------------------------------------------------------------------------------
 # Trim fit
 # ------------------------------------------------------------------------------

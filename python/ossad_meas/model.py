@@ -8,9 +8,10 @@ loop gain against frequency, the slopes of a 0.4 V step, the offset at each
 trim code, S1's resistance and the supply current. The gain-bandwidth and the
 non-dominant pole pair are fitted to the loop gain, the slew rates to the
 slopes (on the model's own slew run), and the trim to the offsets. The
-parameters are written to model_params.spice in the run folder, and
-benches/step.sp then runs once on the transistors and once on the model. The
-model is loaded by the configuration's [spice] osdi.
+fitted loop's phase margin is printed as pm_model_deg. The parameters are
+written to model_params.spice in the run folder, and benches/step.sp then
+runs once on the transistors and once on the model. The model is loaded by
+the configuration's [spice] osdi.
 """
 import argparse
 import math
@@ -45,6 +46,9 @@ FIT_START_HZ = 1e5
 FIT_POINTS = 30
 FIT_STOP_UGF = 2.0
 SLEW_PASSES = 3
+
+# Fitted loop's margin read from 1 Hz to 10 GHz, 200 points a decade
+MARGIN_HZ = np.logspace(0, 10, 2001)
 
 
 # ------------------------------------------------------------------------------
@@ -162,6 +166,15 @@ def loop_fit(hz, gains, a0, ugf_hz):
     return {"a0": a0, "gbw": gbw, "f2": f2, "q2": q2}, rms
 
 
+def fitted_margin(params):
+    """Phase margin of the model's loop at its fitted a0, gbw, f2 and q2."""
+    missing = [name for name in ("a0", "gbw", "f2", "q2") if name not in params]
+    if missing:
+        raise MeasureError(f"no fitted {', '.join(missing)} for the model's loop")
+    gains = loop_gain(params["a0"], params["gbw"], params["f2"], params["q2"], MARGIN_HZ)
+    return loop.margins(MARGIN_HZ, gains, gain_margin=False)["pm_deg"]
+
+
 def trim_sum(code, errors):
     """The DAC's differential in LSB about mid-code, with bit weight errors."""
     return sum(((code >> bit & 1) - 0.5) * (1 << bit) * (1 + errors[bit]) for bit in range(BITS))
@@ -214,6 +227,7 @@ def parameters(folder, header, netlist, pdk_root, vdd):
     figures = {name: margins[name] for name in ("gain_db", "ugf_hz", "pm_deg", "gm_db")}
     small, figures["loop_fit_rms"] = loop_fit(hz, gains, 10 ** (figures["gain_db"] / 20), figures["ugf_hz"])
     params.update(small)
+    figures["pm_model_deg"] = fitted_margin(small)
 
     # slew: the transistors' slopes, then corrected on the model's own
     target = slopes(run(folder, "slew", transistor_deck("slew.sp", header, netlist, pdk_root)), "slew")
