@@ -204,3 +204,37 @@ def test_slew_loop_keeps_unit_gain_of_dominant_pole():
     # at ten times the dominant pole the gain is a0 / 10 to within 1 %
     gain = abs(model.loop_gain(6000.0, 9e6, 25e6, 1.1, 10 * 9e6 / 6000.0))
     assert gain == pytest.approx(6000.0 / math.sqrt(101), rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Loop-only bench
+# ------------------------------------------------------------------------------
+def loop_only(tmp_path, monkeypatch, table):
+    def fake_run(folder, name, text):
+        (folder / "loop.dat").write_text(table)
+        return ""
+
+    monkeypatch.setattr(model, "run", fake_run)
+    monkeypatch.setattr(model, "transistor_deck", lambda *args, **keys: "deck")
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
+                        ("SIGNOFF_NETLIST", "n"), ("PDK_ROOT", "/kit"), ("SIGNOFF_VDD", "1.8")]:
+        monkeypatch.setenv(name, value)
+    return model.main(["--loop"])
+
+
+def test_loop_only_prints_the_fitted_margin(tmp_path, monkeypatch, capsys):
+    crossing = 10e6
+    f2 = crossing / math.tan(math.radians(15))
+    gbw = crossing / math.cos(math.radians(15)) ** 2
+    hz = np.logspace(0, 9, 721)
+    table = loop_table(hz, model.loop_gain(6000.0, gbw, f2, 0.5, hz))
+    assert loop_only(tmp_path, monkeypatch, table) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_model_deg"]) == pytest.approx(60.0, abs=0.2)
+    assert float(printed["model_gbw"]) == pytest.approx(gbw, rel=5e-3)
+    assert "settle_model_ns" not in printed
+
+
+def test_loop_only_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
+    assert loop_only(tmp_path, monkeypatch, " frequency lg_re lg_im\n 1 100 -1\n 10 50 -20\n") == 1
+    assert "missing column" in capsys.readouterr().err

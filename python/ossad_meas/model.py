@@ -11,7 +11,8 @@ slopes (on the model's own slew run), and the trim to the offsets. The
 fitted loop's phase margin is printed as pm_model_deg. The parameters are
 written to model_params.spice in the run folder, and benches/step.sp then
 runs once on the transistors and once on the model. The model is loaded by
-the configuration's [spice] osdi.
+the configuration's [spice] osdi. With --loop only the loop gain is run and
+fitted.
 """
 import argparse
 import math
@@ -209,6 +210,17 @@ def slopes(log, source):
     return printed(log, "slew_up", source), printed(log, "slew_down", source)
 
 
+def loop_parameters(folder, header, netlist, pdk_root):
+    """The transistors' loop figures, the fitted a0, gbw, f2 and q2, and the fitted loop's margin."""
+    run(folder, "loop", transistor_deck("loop.sp", header, netlist, pdk_root, params={"vin": LOOP_VIN}))
+    hz, gains = loop_data(folder)
+    margins = loop.margins(hz, gains)
+    figures = {name: margins[name] for name in ("gain_db", "ugf_hz", "pm_deg", "gm_db")}
+    small, figures["loop_fit_rms"] = loop_fit(hz, gains, 10 ** (figures["gain_db"] / 20), figures["ugf_hz"])
+    figures["pm_model_deg"] = fitted_margin(small)
+    return figures, small
+
+
 def parameters(folder, header, netlist, pdk_root, vdd):
     params_file = folder / "model_params.spice"
 
@@ -221,13 +233,8 @@ def parameters(folder, header, netlist, pdk_root, vdd):
                   iq=printed(trim, "supply_a", "trim"))
 
     # loop gain and its fit
-    run(folder, "loop", transistor_deck("loop.sp", header, netlist, pdk_root, params={"vin": LOOP_VIN}))
-    hz, gains = loop_data(folder)
-    margins = loop.margins(hz, gains)
-    figures = {name: margins[name] for name in ("gain_db", "ugf_hz", "pm_deg", "gm_db")}
-    small, figures["loop_fit_rms"] = loop_fit(hz, gains, 10 ** (figures["gain_db"] / 20), figures["ugf_hz"])
+    figures, small = loop_parameters(folder, header, netlist, pdk_root)
     params.update(small)
-    figures["pm_model_deg"] = fitted_margin(small)
 
     # slew: the transistors' slopes, then corrected on the model's own
     target = slopes(run(folder, "slew", transistor_deck("slew.sp", header, netlist, pdk_root)), "slew")
@@ -279,7 +286,8 @@ def agreement(model_ns, transistor_ns):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ossad_meas.model",
                                      description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
+    parser.add_argument("--loop", action="store_true", help="run the loop gain and its fit only")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -291,16 +299,21 @@ def main(argv=None):
         return 2
 
     try:
-        if not MODEL_OSDI.is_file():
-            raise MeasureError(f"{MODEL_OSDI} is missing (make model)")
-        figures, params = parameters(folder, header, netlist, pdk_root, vdd)
-        params_file = folder / "model_params.spice"
+        if args.loop:
+            figures, params = loop_parameters(folder, header, netlist, pdk_root)
+            settle = {}
+        else:
+            if not MODEL_OSDI.is_file():
+                raise MeasureError(f"{MODEL_OSDI} is missing (make model)")
+            figures, params = parameters(folder, header, netlist, pdk_root, vdd)
+            params_file = folder / "model_params.spice"
 
-        run(folder, "step_transistor", transistor_deck("step.sp", header, netlist, pdk_root))
-        transistor = settling(folder, "step_transistor")
-        run(folder, "step_model", model_deck("step.sp", header, pdk_root, params_file))
-        model = settling(folder, "step_model")
-        error = agreement(model["settle_ns"], transistor["settle_ns"])
+            run(folder, "step_transistor", transistor_deck("step.sp", header, netlist, pdk_root))
+            transistor = settling(folder, "step_transistor")["settle_ns"]
+            run(folder, "step_model", model_deck("step.sp", header, pdk_root, params_file))
+            model = settling(folder, "step_model")["settle_ns"]
+            settle = {"settle_transistor_ns": transistor, "settle_model_ns": model,
+                      "settle_error_pct": agreement(model, transistor)}
     except MeasureError as failure:
         print(f"ossad_meas.model: {failure}", file=sys.stderr)
         return 1
@@ -309,9 +322,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for name, value in params.items():
         print(f"model_{name} = {value:.6g}")
-    print(f"settle_transistor_ns = {transistor['settle_ns']:.6g}")
-    print(f"settle_model_ns = {model['settle_ns']:.6g}")
-    print(f"settle_error_pct = {error:.6g}")
+    for name, value in settle.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
