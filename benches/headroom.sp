@@ -39,6 +39,8 @@ set source_units     = ( xm7a xm7b xm7c xm7d xm7e xm7f xm7g xm7h xm7i xm7j xm7k 
 * ------------------------------------------------------------------------------
 * Stage sums
 * ------------------------------------------------------------------------------
+* {$unit} needs its braces, because ngspice takes the dot after $unit into the
+* variable's name and the probe then reads an empty instance.
 let i_ref_ua = 0
 foreach unit $reference_units
   let i_ref_ua = i_ref_ua + 1e6*abs(@m.xtop.xamp.{$unit}.msky130_fd_pr__pfet_01v8[id])
@@ -88,8 +90,9 @@ end
 * ------------------------------------------------------------------------------
 * Current checks
 * ------------------------------------------------------------------------------
-* TAIL and OUT carry no other DC path, so each balance must read near zero;
-* a unit left out of a list shows as a whole unit current.
+* TAIL and OUT have no other DC path, so each balance reads near zero, and a
+* unit missing from a list shows as a whole unit's current. i_other_ua is the
+* bias, DAC and latch share of VDDA, which does not move with VIN.
 let tail_balance_na = 1e3*(i_tail_ua - i_pair_ua)
 let out_balance_na  = 1e3*(i_src_ua - i_out_ua)
 let i_vdda_ua  = -1e6*i(vdda)
