@@ -13,7 +13,7 @@ CORNERS := tt ss_cold ff_hot
 include mk/logic.mk
 include mk/yield.mk
 
-.PHONY: all venv model layout extract rings pictures plots datasheet sim review crossings test clean
+.PHONY: all venv model layout extract rings pictures plots datasheet sim review crossings source-sweep test clean
 .DEFAULT_GOAL := all
 
 all: venv logic synth layout extract model
@@ -146,6 +146,14 @@ crossings: all
 	  done; \
 	  mv $$out.new $$out; \
 	done
+
+# ------------------------------------------------------------------------------
+# Pixel source resistance against step settling
+# ------------------------------------------------------------------------------
+# A copy of the step bench in $(BUILD)/source_sweep takes the swept length, so
+# benches/step.sp keeps its 1 kohm.
+source-sweep: all
+	$(PYTHON) scripts/source_sweep.py --work $(BUILD)/source_sweep --out doc/source_resistance.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
