@@ -96,10 +96,21 @@ corners bound.
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C)
    * - Source
      - 1 kohm and 3 pF (pixel), 1 kohm with 100 nF (VCAL)
+   * - Pixel source resistance
+     - up to 10 kohm with 3 pF
    * - Load
      - 500 ohm (res_high_po) and 2 pF (MIM)
    * - Clock
      - 10 MHz, from kit inverters with real edges
+
+The benches drive VIN through 1 kohm, with which the 0.4 V step settles in
+160 ns at ss_cold. A pixel of up to 10.1 kohm with its 3 pF still settles
+within 0.4 mV in 300 ns at ss_cold, the worst corner (299.5 ns, against
+302.5 ns at 10.2 kohm), and ff_hot settles in 265 ns at 11.9 kohm. These
+figures come from ``make source-sweep`` (doc/source_resistance.txt), a sweep
+of a copy of the step bench on the extracted core. It was run with the DAC's
+earlier 68-unit diode; the present one moved the step at 1 kohm and ss_cold
+from 159.0 to 160.3 ns, which lowers the limit by under 0.1 kohm.
 
 4. Operation
 ============
@@ -230,7 +241,7 @@ DAC steers.
 seeded mismatch draws at each corner, with the op-amp offset, the DAC's bit
 weights and the half cell drawn from the kit's matching constants and the
 latch offset from the latch bench's sigma over 30 mismatch samples at the
-corner. The summary below is from the run of 2026-12-23 recorded in
+corner. The summary below is from the run of 2026-12-24 recorded in
 doc/yield.rst, which also gives the constants, the worst draws and every
 failure.
 
@@ -246,26 +257,28 @@ failure.
    * - tt
      - 10,000
      - 100%
-     - 1.004 mV
-     - 0.293 mV
-     - 0.166 mV
+     - 1.000 mV
+     - 0.327 mV
+     - 0.184 mV
    * - ss_cold
      - 10,000
      - 100%
-     - 0.806 mV
-     - 0.241 mV
-     - 0.139 mV
+     - 1.011 mV
+     - 0.266 mV
+     - 0.151 mV
    * - ff_hot
      - 10,000
      - 100%
-     - 1.011 mV
-     - 0.353 mV
-     - 0.202 mV
+     - 1.191 mV
+     - 0.394 mV
+     - 0.225 mV
 
-The worst draws carry latch offsets of 2.5 to 7.2 mV, which the pre-gain of
-11 to 18 reduces to under 0.4 mV. The pedestal keeps almost every search off
-the DAC's MSB step (codes 30 to 36 are found in the worst draws), so the run
-says little about that step's DNL.
+The worst draws carry latch offsets of 2.9 to 8.1 mV, which the pre-gain of
+11 to 18 reduces to under 0.5 mV. The pedestal keeps almost every search off
+the DAC's MSB step (codes 33 to 37 are found in the worst draws), so the run
+says little about that step's DNL. The DAC's 60-unit diode raised the LSB by
+13% at every corner, and with it the worst draw at ff_hot from 1.011 mV (run of
+2026-12-23, 68-unit diode) to 1.191 mV.
 
 .. image:: yield.png
 
@@ -275,7 +288,7 @@ says little about that step's DNL.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figures below are estimates from a .noise analysis in
 TRACK at code 32 on the extracted core (``signoff sim signoff/ossad.toml noise
---corner C --at vin=0.4`` in ``make review`` of 2026-12-23). The band is the
+--corner C --at vin=0.4`` in ``make review`` of 2026-12-24). The band is the
 range that holds the middle half of the output noise power.
 
 .. list-table::
@@ -286,17 +299,17 @@ range that holds the middle half of the output noise power.
      - ss_cold
      - ff_hot
    * - Input-referred density at 1 MHz (nV/rtHz)
-     - 23.7
-     - 22.7
-     - 24.2
+     - 23.9
+     - 22.8
+     - 24.4
    * - Output noise on the sampling capacitor, 10 Hz to 1 GHz (uV rms)
-     - 264
+     - 263
      - 219
      - 312
    * - Band of the middle half of the power (MHz)
      - 9.5 to 24.6
      - 7.4 to 19.2
-     - 12.1 to 29.8
+     - 12.2 to 29.8
 
 The output noise is the op-amp's thermal noise integrated over the
 closed-loop bandwidth, plus the sampling network's kT/C (45 uV rms). It
@@ -306,7 +319,7 @@ meet at the cost of settling.
 During the search the latch decides on VOUT - VCAL after 250 ns of
 integration. Taking the same input density over the noise bandwidth of a
 250 ns integrator (2 MHz) gives about 34 uV rms at the op-amp's input, under
-5% of the smallest LSB (0.74 mV at ss_cold). The latch's own noise, divided
+5% of the smallest LSB (0.83 mV at ss_cold). The latch's own noise, divided
 by the pre-gain, was not simulated.
 
 VIN's capacitance in TRACK is given below (benches/vincap.sp, VIN driven by an
@@ -366,7 +379,7 @@ flow's run (flow bench).
      - 15,216
      - drawn (ossad_opamp.area_um2 of signoff run signoff/ossad_core.toml)
    * - ossad_trimdac
-     - 2,056
+     - 1,993
      - drawn (ossad_trimdac.area_um2 of the same run)
    * - ossad_bias
      - about 930
@@ -381,7 +394,7 @@ flow's run (flow bench).
      - 6,209
      - routed die at 39% utilisation (flow bench, 2026-12-23)
    * - Total
-     - about 27,400
+     - about 27,300
      - before top-level wiring
 
 .. image:: ossad_opamp.png

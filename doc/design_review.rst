@@ -11,7 +11,8 @@ that covers it. Each figure names the command that made it and says whether it i
 schematic or the extracted core (op-amp and trim DAC drawn, the other blocks
 as schematics). Runs not done yet are marked "not run". Rows R1 to R22 and C3
 give the figures of the design when each was closed; the loop rework of R23
-to R29 changed the op-amp, and sections 3 to 11 give its figures now.
+to R29 changed the op-amp, sections 3 to 11 give its figures now, and R30
+to R34 and section 12 cover the review of the loop work.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +204,12 @@ to R29 changed the op-amp, and sections 3 to 11 give its figures now.
      - The resize of R12 left the op-amp's own offset under 0.2 mV at every
        corner. Eight fixed units on LD2 (the pedestal of ossad_trimdac) now
        move the zero-trim code to 35.5, four codes off code 31/32.
-     - span bench os_mid_mv (extracted DAC): +3.8 mV at tt, +3.1 mV at
-       ss_cold, +4.5 mV at ff_hot, of which under 0.2 mV is the op-amp's
-       own. pretrim_offset row over 10 samples a corner: 1.2 to 6.7 mV, so
-       no sample sits at code 31/32.
+     - Span bench os_zero_mv (extracted DAC, 60-unit diode): -0.15, -0.09
+       and -0.22 mV at tt, ss_cold and ff_hot, the op-amp's own offset at
+       zero net trim. Offset bench over 10 samples a corner (``signoff run
+       signoff/ossad.toml``, 2026-12-24): pretrim_mv -1.64 to +0.59 mV, so
+       no sample sits 4 LSB below zero net trim at code 31/32, and the
+       pedestal's share at WAKE is 3.2 to 5.7 mV.
    * - R19
      - Magic's W for a square ring is near 4(a + L), which a conformal
        model puts 25 to 30% above the device's real W.
@@ -358,6 +361,63 @@ to R29 changed the op-amp, and sections 3 to 11 give its figures now.
      - Datasheet pin table and noise section (``make review``). The noise
        is 219 to 312 uV rms, so noise_200 is missed and listed in
        signoff/pending.
+   * - R30
+     - The span bench took its reference at code 32 with the half cell,
+       4 LSB below zero net trim (code 35.5, the pedestal counted). It
+       printed 23.0 mV at ss_cold where the reach toward code 63 was
+       20.1 mV, and 19.6 mV in the worst of 10 mismatch samples. The offset before trim carried
+       the same 4 LSB.
+     - high
+     - The span bench takes zero net trim (code 36 with the half cell) as
+       its reference and prints the reach each side; trim_span's wording in
+       the locked file says so. The DAC's diode is 60 units instead of 68,
+       which gives 13% more unit current (section 12). The offset bench
+       takes the offset before trim to zero net trim from the WAKE code and
+       the trimmed code, and prints the pedestal's share and the LSB beside
+       it (failure 28).
+     - Span bench on the extracted DAC: 22.8 mV at ss_cold, 22.5 mV at the
+       worst crossing (ss, -40 C, 1.98 V) and 21.8 to 24.9 mV over 10
+       mismatch samples at ss_cold (section 12). The mean of codes 35 and
+       36 agrees with the reference within 2 uV, and the offset bench's
+       pretrim_mv at tt without mismatch (-0.151 mV) agrees with the span
+       bench's os_zero_mv (-0.153 mV).
+   * - R31
+     - The headroom bench scaled the CS stage by 5 and the output source by
+       10, where the netlist has 4 and 12, and printed 157.4 uA of output
+       current at tt against 125.9 uA.
+     - medium
+     - The bench sums each stage over its named instances, which
+       tests/test_headroom_units.py holds to the parallel units of the
+       netlist, and prints the tail and output node balances (failure 29).
+     - ``make review`` (section 6): balances under 0.1 nA at every corner.
+   * - R32
+     - No planted circuit fault was caught through a figure of the model.
+     - medium
+     - Row model_phase_margin of signoff/ossad.toml holds the phase margin
+       of the model's fitted loop to 55 degrees, read from the model bench's
+       loop fit alone (bench model_loop), and the Miller fault names it. A
+       row on the model's settling would not catch it (failure 31).
+     - Faults check of ``signoff run signoff/ossad.toml`` (section 10).
+   * - R33
+     - With one-cycle RESET the previous trial's excursion was estimated to
+       leave 0.13 mV at the input at ss_cold, over the 0.08 mV budget line.
+     - low
+     - The offset bench prints reset_residue_mv, VOUT - VCAL at the end of
+       each RESET less the offset of that trial code, and the budget takes
+       it over each corner's pre-gain (section 9).
+     - Offset bench at ss_cold without mismatch: a 124.9 mV excursion
+       leaves 0.68 mV at the end of the next RESET, 0.06 mV at the input.
+       Offset rows of ``signoff run signoff/ossad.toml`` (section 9).
+   * - R34
+     - WAKE of 11 cycles covers the op-amp's lift of VOUT only while the
+       reference starts within about 0.95 us.
+     - low
+     - The reference must keep its start-up well under 0.95 us at every
+       corner when it is resized for enclosed gates, or WAKE grows with it.
+     - bias_startup row of ``signoff run signoff/ossad.toml`` (2026-12-24):
+       0.19, 0.26 and 0.15 us at tt, ss_cold and ff_hot, and 0.24 us or less
+       at the crossings (section 4); wake row 3.93 us at every corner. The
+       reference is not resized yet.
 
 2. Enclosed-gate rings
 ======================
@@ -570,7 +630,9 @@ ranges allow, with ``make crossings`` (benches/crossings.toml): loop at 0.2,
 0.4 and 0.6 V, step, startup, span and latch, once on the schematic and once
 on the extracted core. The lowest or highest figure of each bench is given
 below; the full lines are in doc/crossings_schematic.txt and
-doc/crossings_extracted.txt.
+doc/crossings_extracted.txt, from the run of 2026-12-24 with the DAC's
+60-unit diode. Span is the reach toward code 63 about zero net trim, the
+smaller side (section 12).
 
 .. list-table::
    :header-rows: 1
@@ -585,65 +647,65 @@ doc/crossings_extracted.txt.
      - Latch resolve (ns)
    * - ss, -40 C, 1.98 V
      - 74.5 / 74.5
-     - 75.2 / 73.3
-     - 14.4 / 13.7
-     - 157.4 / 154.0
-     - 0.206
-     - 22.7
+     - 75.4 / 73.4
+     - 14.3 / 13.7
+     - 157.8 / 154.4
+     - 0.204
+     - 22.5
      - 1.43
    * - ff, 85 C, 1.62 V
      - 69.2 / 69.2
-     - 64.4 / 62.4
-     - 11.8 / 11.4
-     - 86.1 / 96.5
+     - 64.5 / 62.5
+     - 11.7 / 11.3
+     - 86.8 / 95.9
      - 0.190
-     - 38.5
+     - 38.0
      - 1.91
    * - ss, 85 C, 1.62 V
      - 72.3 / 72.3
-     - 73.2 / 71.3
+     - 73.3 / 71.4
      - 13.3 / 12.8
-     - 162.6 / 153.4
+     - 164.0 / 155.1
      - 0.227
-     - 33.2
+     - 32.8
      - 3.01
    * - ff, 85 C, 1.98 V, res and cap high
-     - 71.6 / 71.6
-     - 76.0 / 74.3
+     - 71.5 / 71.6
+     - 76.2 / 74.4
      - 13.5 / 13.1
-     - 165.9 / 161.8
+     - 166.9 / 162.2
      - 0.160
-     - 33.3
+     - 33.0
      - 1.10
    * - ss, -40 C, 1.62 V, res and cap low
-     - 74.2 / 74.2
-     - 62.7 / 60.6
+     - 74.1 / 74.1
+     - 62.8 / 60.7
      - 12.9 / 12.3
-     - 97.1 / 120.9
+     - 96.3 / 119.9
      - 0.235
-     - 25.5
+     - 25.2
      - 3.54
    * - ff, -40 C, 1.62 V
-     - 73.5 / 73.5
-     - 64.6 / 62.6
-     - 13.2 / 12.7
-     - 101.8 / 103.3
-     - 0.217
-     - 26.4
+     - 73.4 / 73.4
+     - 64.7 / 62.7
+     - 13.2 / 12.6
+     - 100.9 / 102.9
+     - 0.215
+     - 26.1
      - 2.79
    * - ff, -40 C, 1.98 V
-     - 74.1 / 74.1
-     - 66.5 / 64.5
-     - 13.1 / 12.6
-     - 87.3 / 88.2
-     - 0.170
-     - 25.5
+     - 74.0 / 74.0
+     - 66.7 / 64.6
+     - 13.0 / 12.5
+     - 87.9 / 87.3
+     - 0.168
+     - 25.3
      - 1.00
 
 Each pair of figures is schematic / extracted core; start-up and span are
 extracted, and the latch is a schematic block. The settling at ss, -40 C,
-1.62 V with low passives carries an overshoot of 11.8 mV after slewing, which
-the step bench prints as ring_mv; it is back in the band within 121 ns. The
+1.62 V with low passives carries an overshoot of 11.7 mV after slewing, which
+the step bench prints as ring_mv; it is back in the band within 120 ns. The
 first op-amp, run the same way, gave 65.5 dB at ff, 85 C, 1.62 V and 0.2 V
 (failure 12), and the landed op-amp settled in up to 231 ns at ff, 85 C,
 1.98 V with high passives.
@@ -697,6 +759,16 @@ schematic (op-amp in TRACK at code 32, voltages in mV, currents in uA,
 conductances in uS), the span, noise and VIN capacitance benches on the
 extracted core, the latch block bench over 30 mismatch samples, and the loop
 bench over 10 samples at ff_hot and at ss, -40 C, 1.62 V with low passives.
+
+The headroom bench sums every stage's current, gm and gds over its named
+instances, which tests/test_headroom_units.py holds to the parallel units of
+the op-amp's netlist. Its lines before this run scaled one unit by 5 for the
+CS stage and by 10 for the output source, the counts of the op-amp before
+the loop resize, and gave 157.4 uA of output current at tt and 0.2 V where the
+netlist carries 125.9 uA (R31). tail_balance_na and out_balance_na are the
+tail's current less the pair's and the output source's less the CS stage's,
+and stay under 0.1 nA at every corner. i_other_ua is the rest of the VDDA
+current (reference, DAC and latch), which does not move with VIN.
 
 .. include:: review.txt
    :literal:
@@ -876,11 +948,17 @@ the 400 uA row.
 =========================
 
 The latch decides on VOUT - VCAL after 250 ns of INTEGRATE, so its offset is
-divided by the pre-gain 1 + 2 pi GBW 250 ns. The budget below takes the
-model bench's gain-bandwidth and LSB at each corner and the latch bench's
-sigma over 30 mismatch samples (both from ``make yield`` of 2026-12-23), with
-the other terms of the plan unchanged (DNL 0.15 mV, kickback 0.05 mV, input
-level 0.20 mV, switches, leakage and RESET 0.08 mV).
+divided by the pre-gain 1 + 2 pi GBW 250 ns. The budget below takes each
+corner's gain-bandwidth and LSB from the model bench and the input-level and
+RESET terms from the offset bench, all in the sign-off run of the README's
+section 5 (2026-12-24), and the latch bench's sigma over 30 mismatch samples
+(``make review``). The input-level term is the largest spread of the residual
+over 0.2, 0.4 and 0.6 V in any of the 10 samples (level_spread_mv), which
+replaces the plan's estimate of 0.20 mV. The RESET term is the largest
+reset_residue_mv of the 10 samples (VOUT - VCAL at the end of a RESET less
+the offset of that trial code) over the pre-gain (R33). DNL (0.15 mV),
+kickback (0.05 mV) and switch charge and leakage (0.08 mV) keep the plan's
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -891,35 +969,80 @@ level 0.20 mV, switches, leakage and RESET 0.08 mV).
      - Latch sigma (mV)
      - 3 sigma over pre-gain (mV)
      - Half LSB (mV)
+     - Input level (mV)
+     - RESET residue, at VOUT / at the input (mV)
      - Sum (mV)
    * - tt
      - 8.20
      - 13.9
      - 1.60
      - 0.35
-     - 0.48
-     - 1.31
+     - 0.55
+     - 0.07
+     - 0.55 / 0.04
+     - 1.29
    * - ss_cold
      - 6.35
      - 11.0
      - 1.27
      - 0.35
-     - 0.37
-     - 1.20
+     - 0.42
+     - 0.09
+     - 0.98 / 0.09
+     - 1.22
    * - ff_hot
      - 10.73
      - 17.9
      - 2.33
      - 0.39
-     - 0.60
-     - 1.47
+     - 0.68
+     - 0.05
+     - 0.58 / 0.03
+     - 1.43
 
 The sum stays under the 1.5 mV limit at every corner, so INTEGRATE keeps 3
-cycles; a fourth cycle would add 0.6 us to a wake-up of 3.93 us. The pre-gain
-is lower than the plan's 21 at every corner, and the latch's share is about
-twice the plan's 0.21 mV, which the slack of the half LSB at tt and ss_cold
-covers. The DNL term assumes units matched to 1%; the drawn units match to
-about 3% (R21), which the yield run draws.
+cycles; a fourth cycle would add 0.6 us to a wake-up of 3.93 us. The DAC's
+60-unit diode (section 12) raised every half LSB by 13%, 0.08 mV at ff_hot,
+where the sum was 1.47 mV with the 68-unit diode and the plan's input-level
+estimate. With that estimate in place of the measured spread the ff_hot sum
+would now be 1.58 mV. The pre-gain is lower than the plan's 21 at every
+corner, and the latch's share is about twice the plan's 0.21 mV. The DNL term
+assumes units matched to 1%; the drawn units match to about 3% (R21), which
+the yield run draws.
+
+R33 estimated 0.13 mV at the input for one-cycle RESET at ss_cold, from an
+excursion of about 76 mV and a time constant near 25 ns. The offset bench at
+ss_cold without mismatch shows the largest excursion, 124.9 mV at the end of
+bit 4's INTEGRATE, leaving 0.68 mV at the end of the next RESET, about 0.5%
+(a time constant near 19 ns), and over the 10 samples the largest residue is
+0.98 mV, 0.09 mV at the input. The residue at the input is the previous
+trial's own offset times that fraction, whatever the pre-gain.
+
+The residual offset and the trim yield before and after the diode change are
+given below. The transistor figures are the worst of 10 fixed-seed samples
+(offset rows of ``signoff run signoff/ossad.toml``), and the model figures
+the worst of 10,000 draws of ``make yield`` (doc/yield.rst). Only the worst
+transistor figure of the run before the change was recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB before / after (mV)
+     - Residual, transistors, before / after (mV)
+     - Residual, model yield run, before / after (mV)
+   * - tt
+     - 0.963 / 1.093
+     - not recorded / 0.66
+     - 1.004 / 1.000
+   * - ss_cold
+     - 0.736 / 0.835
+     - not recorded / 0.51
+     - 0.806 / 1.011
+   * - ff_hot
+     - 1.201 / 1.362
+     - 0.65 / 0.92
+     - 1.011 / 1.191
 
 10. Model fit
 =============
@@ -937,8 +1060,22 @@ with the Miller capacitor at half its value (tests/faults/miller_half.patch)
 model_agreement stays within 16.5% on the schematic (4.4%, 16.5% and 3.9% at
 tt, ss_cold and ff_hot; ``signoff sim signoff/ossad.toml model --schematic``
 on a patched copy). That fault is caught by the phase_margin row instead,
-30.5 degrees at ff_hot on the extracted core, and the configuration now
-names that row.
+30.5 degrees at ff_hot on the extracted core.
+
+The fitted loop's phase margin is a figure of the model that the Miller
+fault moves, so the row model_phase_margin of signoff/ossad.toml (a row of
+the design's own) holds it to the phase_margin row's 55 degrees, and the
+Miller fault names it (R32). The row reads the bench model_loop, which runs
+the model bench's loop run and fit alone (``python -m ossad_meas.model
+--loop``, about 13 s for the three corners), so that the fault stays short.
+On the extracted core the fitted loop gives 69.5, 71.1 and 65.4 degrees at
+tt, ss_cold and ff_hot, against 69.2, 70.9 and 64.8 degrees for the
+transistors, and with the Miller capacitor halved 37.6, 40.9 and 32.0
+degrees (``signoff sim signoff/ossad.toml model_loop`` on the working tree
+and on a patched copy, with the DAC's 68-unit diode). The model's settling
+was tried first for this row and does not serve: with Cc halved the model
+still settles in 219, 230 and 224 ns, inside the 300 ns limit, because the
+doubled gain-bandwidth offsets the ringing (failure 31).
 
 11. Miller capacitor extraction
 ===============================
@@ -973,7 +1110,118 @@ the plane order, and signoff simulates that netlist. OUT to CCT is 2.8 fF,
 the devices are the same as with the kit's order, and the wiring is 1,212 fF
 against 1,451 fF. The pending item extraction_mim is closed.
 
-12. Runs not done yet
+12. Trim reach about zero net trim
+==================================
+
+The DAC steers 63 units between LD1 and LD2 and puts its eight pedestal units
+on LD2, so zero net trim lies at code 35.5 (36 with the half cell) and the
+reach toward code 63 is 27.5 LSB against 35.5 LSB toward code 0. The span
+follows 1/(gm/Id) of the pair and is least at ss_cold, while the
+quantisation of the residual budget is half the ff_hot LSB. Three levers
+were weighed on the span bench (``signoff sim signoff/ossad.toml span
+--corner C``): the diode's unit count, which scales every LSB, the pedestal,
+which moves zero net trim, and the pair's gm, which would undo the loop of
+R24 and was not tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - Reach at ss_cold, toward 0 / 63 (mV)
+     - LSB tt / ss_cold / ff_hot (mV)
+     - Zero net trim from the MSB step
+     - View
+   * - diode 68, pedestal 8 (landed)
+     - 26.2 / 20.1
+     - 0.963 / 0.736 / 1.201
+     - 4 LSB
+     - extracted
+   * - diode 60, pedestal 8 (chosen)
+     - 29.8 / 22.8
+     - 1.093 / 0.835 / 1.362
+     - 4 LSB
+     - extracted
+   * - diode 64, pedestal 4
+     - 26.2 / 22.9
+     - 1.023 / 0.780 / 1.278
+     - 2 LSB
+     - schematic
+
+The landed LSBs are those of the span lines of the earlier ``make review``,
+whose codes 0 and 63 the new bench shares. A pedestal of four units would
+grow the LSB by 6% instead of 13%, but it puts zero net trim 2 LSB from the
+MSB step. The op-amp's own offset has a sigma of about 1.0 mV (doc/yield.rst),
+1.0 LSB at tt and 1.2 LSB at ss_cold with that DAC, so about 6% of parts at tt
+and 9% at ss_cold would trim across that step, whose DNL has a sigma of 0.24
+LSB (R21). With eight units, as R18 chose, about 0.1% of parts do, so the diode was
+taken to 60 units and the pedestal kept. The array keeps its common
+centroid: 15 diode quads in place of 17, 33 rows in place of 35, and the
+cell is 45.8 x 43.5 um.
+
+The chosen DAC was run on the extracted cell at every corner and crossing
+and over 10 fixed-seed mismatch samples at ss_cold. The reach toward code 63
+is the smaller everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reach toward 0 (mV)
+     - Reach toward 63 (mV)
+     - LSB (mV)
+   * - tt
+     - 39.0
+     - 29.9
+     - 1.093
+   * - ss_cold
+     - 29.8
+     - 22.8
+     - 0.835
+   * - ff_hot
+     - 48.6
+     - 37.3
+     - 1.362
+   * - ss_cold, 10 mismatch samples
+     - 28.8 to 32.6
+     - 21.8 to 24.9
+     - 0.804 to 0.912
+   * - ss, -40 C, 1.98 V
+     - 29.3
+     - 22.5
+     - 0.823
+   * - ff, 85 C, 1.62 V
+     - 49.6
+     - 38.0
+     - 1.392
+   * - ss, 85 C, 1.62 V
+     - 42.8
+     - 32.8
+     - 1.200
+   * - ff, 85 C, 1.98 V, res and cap high
+     - 43.0
+     - 33.0
+     - 1.206
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 33.0
+     - 25.2
+     - 0.924
+   * - ff, -40 C, 1.62 V
+     - 34.1
+     - 26.1
+     - 0.957
+   * - ff, -40 C, 1.98 V
+     - 33.0
+     - 25.3
+     - 0.925
+
+The mismatch run is ``signoff sim signoff/ossad.toml span --corner ss_cold
+--samples 10`` and the crossings are ``signoff sim benches/crossings.toml
+span --corner C``. The reach holds 20 mV each side with at least 9% to spare.
+The cost is the LSB, 13% larger at every corner, whose half at ff_hot
+(0.68 mV) enters the residual budget of section 9; the residual offset
+before and after is given there.
+
+13. Runs not done yet
 =====================
 
 The published enclosed-gate model was not read (R19). Antenna and density
@@ -981,3 +1229,7 @@ rules were not run on the drawn cells, which signoff notes. The noise_200
 stretch row is missed (section 7) and no design change was tried for it. The
 reference, switches and latch are still schematics, so the crossings and the
 sign-off run carry their estimated wire loads only.
+The trim reach over mismatch was run at ss_cold only, not at the crossings,
+and the transistor residual offset of each corner before the diode change
+was not kept (section 9). The pixel source sweep (datasheet, operating
+conditions) was run before the diode change and at ss_cold and ff_hot only.

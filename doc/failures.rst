@@ -201,7 +201,7 @@ Icarus. Run alone as transistors for 5.6 us, it reached TRACK with an ideal
 clock but not with the kit inverter at CLK, whether or not a clock buffer
 stood before the flops, and it reached TRACK with the inverter once reltol
 was 1e-4. The supply bench ran at ngspice's default reltol of 1e-3; it now
-sets 1e-4, and its time limit is 30 minutes. Synthesis also puts a kit clock
+sets 1e-4, and its time limit was 30 minutes (failure 30 shortens it). Synthesis also puts a kit clock
 buffer (clkbuf_4) before the flops, where the flow builds its clock tree, and
 the netlist writer now fails on any net that no cell drives, which a first
 try at that buffer left behind.
@@ -268,7 +268,9 @@ pair on OUT and the output current (trade table in the design review).
 A tail of six units settled the step in 158 ns at ss_cold but raised the
 pair's gm at ss_cold, and the span bench gave 20.05 mV there against the
 20 mV row (schematic). The tail is five units, which gives 23.0 mV and
-settles in 164 ns at ss_cold on the schematic.
+settles in 164 ns at ss_cold on the schematic. Both span figures were taken
+about code 32 with the half cell, 4 LSB below zero net trim, so they overstate
+the reach toward code 63 by 4 LSB (failure 28).
 
 26. Logic bench expecting the old schedule
 ==========================================
@@ -290,3 +292,56 @@ bottom plate, because the drop was placed at the bus's east end, which lies
 beyond the smaller plate. The drop is now placed at the nearer of the bus's
 and the plate's east ends, which leaves the drawn op-amp unchanged, and the
 fault's build runs and is caught by phase_margin.
+
+28. Trim reach measured about the wrong code
+============================================
+
+The DAC's eight pedestal units on LD2 put zero net trim at code 35.5 (or 36
+with the half cell), but the span bench took its reference at code 32 with
+the half cell, 8 units below it. It printed 23.0 mV at ss_cold where the reach
+toward code 63 about zero net trim was 20.1 mV, and a part whose op-amp offset
+is near +20 mV could not be trimmed (design review, R30). The span bench now
+takes its reference at code 36 with the half cell and prints the reach each
+side of it, which agrees within 2 uV with the mean of codes 35 and 36 at
+ss_cold. The DAC's diode went from 68 to 60 units, which raises the unit
+current by 13% and gives 22.8 mV at ss_cold, 22.5 mV at the worst crossing and
+21.8 mV or more over 10 mismatch samples (design review, section 12). The
+offset before trim, which carried the same 4 LSB, is now taken to zero net
+trim.
+
+29. Headroom bench scaled by an earlier op-amp's unit counts
+============================================================
+
+The headroom bench multiplied one unit's current, gm and gds by 5 for the CS
+stage and 10 for the output source, the counts of the op-amp before the loop
+resize, which has 4 and 12. It printed 157.4 uA of output current at tt and
+0.2 V against the 125.9 uA that the netlist carries, with the CS stage's gm
+and gds 25% high and the source's gds 17% low (design review, R31). The bench
+now sums each stage over its named instances, tests/test_headroom_units.py
+holds those lists to the parallel units of the netlist, and the bench prints
+the tail and output node balances, which stay under 0.1 nA.
+
+30. Supply bench over its time limit
+====================================
+
+In a clean-clone CI run on a loaded 8-core machine the supply bench ran out
+its 30 minutes, so active_current had no figure and signoff/ossad.toml ended
+SIGNOFF FAIL with every other row met. The bench now starts EN 30 ns before
+the first clock edge, ends six whole cycles into tracking (4.36 us against
+5.6 us), and runs with KLU, device bypass and steps of up to 10 ns between
+clock edges. Each window is averaged over whole clock cycles read from CLK.
+At tt it took 246 s of CPU against 639 s and gave 248.85 uA against the long
+run's 248.86 uA on the same design (``signoff sim signoff/ossad.toml supply
+--corner tt``). Its limit is now 15 minutes.
+
+31. Model settling blind to a halved Miller capacitor
+=====================================================
+
+A row on the model's settling time (300 ns) was tried for the planted Miller
+fault, but with Cc halved the model fitted to the extracted core still settles
+in 219, 230 and 224 ns at tt, ss_cold and ff_hot, because the doubled
+gain-bandwidth offsets the ringing (model bench on a patched copy). The fitted
+loop's phase margin falls from 65 to 71 degrees to 32 to 41 degrees, so the
+row model_phase_margin holds that figure to 55 degrees instead, and the fault
+names it.
+

@@ -36,7 +36,7 @@ The sources are laid out as follows.
 | layout/ | klayout.db drawing of the core: ossad_core.py (op-amp cell, and the GDS of both cells), enclosed.py (enclosed NMOS rings, guard rings, NMOS groups), pmos.py (finger rows, mirrors, MIM, poly resistor), trimdac.py (DAC cell), drawing.py (layers), picture.py (cell pictures) |
 | flow/ | design configuration and SDC of the logic for the stock OpenROAD flow |
 | python/ossad_meas/ | measurements that the decks cannot make, and the command benches tid, model, logic and flow |
-| scripts/ | netlist writer for the synthesised logic, ring table, datasheet tables, trim yield |
+| scripts/ | netlist writer for the synthesised logic, ring table, datasheet tables, trim yield, pixel source sweep |
 | signoff/ | sign-off configurations (ossad, ossad_core), locked rows, pending list |
 | doc/ | datasheet, trim yield record, design review record, design failures, ring and crossing tables, review figures, plots and cell pictures |
 
@@ -48,7 +48,7 @@ plane between its metals so that the plates are not counted twice); the referenc
 are schematics with junction areas and estimated wire loads. That mix is
 called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
-these sources in the clean-clone CI run of section 5 (2026-12-23):
+these sources in the clean-clone CI run of section 5 (2026-12-24):
 signoff/ossad.toml ended SIGNOFF PASS, and signoff/ossad_core.toml SIGNOFF
 OPEN with only its poly.11 item open (section 4). Offset rows are the worst of 10 fixed-seed
 mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold
@@ -57,35 +57,39 @@ gives the least, typical and greatest figure of every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| settle | step.settle_ns | at most 300 ns | 159.0 ns | ss_cold | extracted core |
+| settle | step.settle_ns | at most 300 ns | 160.3 ns | ss_cold | extracted core |
 | wake | wake.wake_us | at most 5 us | 3.93 us | tt | extracted core |
-| residual_offset | offset.residual_mv | at most 1.5 mV | 0.65 mV | ff_hot sample 9 | extracted core |
+| residual_offset | offset.residual_mv | at most 1.5 mV | 0.92 mV | ff_hot sample 9 | extracted core |
 | phase_margin | loop.pm_deg | at least 55 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain | loop.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
-| active_current | supply.active_ua | at most 400 uA | 248.9 uA | tt | extracted core, logic as kit-cell transistors |
+| active_current | supply.active_ua | at most 400 uA | 250.3 uA | tt | extracted core, logic as kit-cell transistors |
 | powerdown_current | powerdown.pd_ua | at most 1 uA | 0.018 uA | ff_hot | extracted core |
-| function_tt | wake.error_mv | at most 1.9 mV | 0.36 mV | tt | extracted core |
-| function | wake.error_mv | at most 1.9 mV | 0.40 mV | ff_hot | extracted core |
+| function_tt | wake.error_mv | at most 1.9 mV | 0.40 mV | tt | extracted core |
+| function | wake.error_mv | at most 1.9 mV | 0.46 mV | ff_hot | extracted core |
 | bias_startup | startup.start_us | at most 1 us | 0.26 us | ss_cold | extracted core |
-| model_agreement | model.settle_error_pct | at most 20% | 8.9% | ss_cold | model against extracted core |
+| model_agreement | model.settle_error_pct | at most 20% | 8.5% | ss_cold | model against extracted core |
+| model_phase_margin (own) | model_loop.pm_model_deg | at least 55 deg | 65.5 deg | ff_hot | model fitted to the extracted core |
 | logic_bench | logic.failures | at most 0 | 0 | tt | model, logic in Icarus |
 | logic_reset | logic.unknowns | at most 0 | 0 | tt | logic in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 7.73 ns | slow corner | routed logic |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.154 ns | fast corner | routed logic |
 | flow_violations | flow.violations | at most 0 | 0 | | routed logic |
 | opamp_gain | opamp.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted op-amp |
-| trim_span | span.span_mv | at least 20 mV | 23.0 mV | ss_cold | extracted DAC |
-| pretrim_offset (stretch) | offset.pretrim_mv | none | 1.9 to 5.6 mV | all corners | extracted core |
-| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.49 mV | tt sample 2 | extracted core |
-| settle_200 (stretch) | step.settle_ns | at most 200 ns | 159.0 ns | ss_cold | extracted core |
+| trim_span | span.span_mv | at least 20 mV | 22.8 mV | ss_cold | extracted DAC |
+| pretrim_offset (stretch) | offset.pretrim_mv | none | -1.64 to +0.59 mV | all corners | extracted core |
+| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.67 mV | tt sample 7 | extracted core |
+| settle_200 (stretch) | step.settle_ns | at most 200 ns | 160.3 ns | ss_cold | extracted core |
 | phase_margin_60 (stretch, own) | loop.pm_deg | at least 60 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
 | gain_margin_10 (stretch, own) | loop.gm_db | at least 10 dB | 11.4 dB | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain_69 (stretch, own) | loop.gain_db | at least 69 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
 | noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 312 uV, missed | ff_hot | extracted core, .noise in TRACK |
 
-The offset before trim includes a deliberate 4-code pedestal of the DAC (about
-+3.4 mV at tt), which keeps the typical part off the DAC's MSB transition;
-the op-amp's own systematic offset is under 0.2 mV.
+The DAC carries a deliberate pedestal of eight units on LD2, which puts zero
+net trim at code 35.5, 4 LSB off the DAC's MSB transition, so the typical
+part trims away from that step. trim_span is the smaller reach each side of
+zero net trim, and the offset before trim is the op-amp's own at zero net
+trim; its systematic part is under 0.25 mV. The offset bench prints the
+pedestal's share of the offset at the WAKE code beside it (3.2 to 5.7 mV).
 
 The loop is measured by double injection at the break between OUT and S3,
 and the design holds 60 degrees of phase margin and 10 dB of gain margin at
@@ -109,7 +113,7 @@ The planted faults and the rows that catch them are listed below.
 | tests/faults/dac_polarity.patch | steering gate drives swapped, schematic and layout alike | function_tt |
 | tests/faults/pair_finger_swap.patch | two units of the input pair with their gates swapped in the layout | lvs (ossad_core) |
 | tests/faults/sar_inverted.patch | the SAR decision inverted in the RTL | logic_bench (201 failed checks) |
-| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | phase_margin (30.5 deg at ff_hot) |
+| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_phase_margin, the fitted model loop's phase margin (32.0 deg at ff_hot) |
 
 The drawn cells are shown below, made by `make pictures` from the GDS that
 `make layout` writes (doc/ossad_opamp.png and doc/ossad_trimdac.png are
@@ -120,7 +124,7 @@ ossad_opamp.area_um2 and ossad_trimdac.area_um2 of
 | Cell | Size | Area | Content |
 |---|---|---|---|
 | ossad_opamp | 179.7 x 84.7 um | 15,216 um2 | pair (20 + 20 fingers of 7.5 um, cross-coupled common centroid), mirrors (5 tail and 12 output units), load pair (6 + 6 rings a 3 L 3, common centroid in a dummy frame), CS stage (32 rings), enable switches, Cc 5.7 pF MIM, Rz 1.5 kohm |
-| ossad_trimdac | 45.8 x 44.9 um | 2,056 um2 | 148 units of 0.42/6 um in a common-centroid array with a dummy ring, steering switches scaled with bit weight |
+| ossad_trimdac | 45.8 x 43.5 um | 1,993 um2 | 132 units of 0.42/6 um (60 of them the diode, 8 the pedestal) in a common-centroid array with a dummy ring, steering switches scaled with bit weight |
 
 ![ossad_opamp](doc/ossad_opamp.png)
 
@@ -146,7 +150,8 @@ make datasheet  # doc/characteristics.rst and doc/model_parameters.rst from the 
 make yield      # model trim yield over 10,000 draws a corner, into doc/yield.rst and doc/yield.png
 make rings      # ring table: one enclosed ring of each size, Magic's W against the field solution
 make review     # design-review benches at every corner, written to doc/review.txt
-make crossings  # block benches at the five crossings, schematic and extracted core, into doc/
+make crossings  # block benches at the seven crossings, schematic and extracted core, into doc/
+make source-sweep # step bench over the pixel source resistance, into doc/source_resistance.txt
 ```
 
 `make` alone builds what the benches need: the Python environment in .venv
@@ -201,20 +206,23 @@ run the logic in Icarus start one ngspice process a run; none of their runs
 showed it, but they do not guard against it.
 
 CPU and wall time, measured on this machine in one run of .ci/run on a clean
-clone with an empty HOME (8 cores):
+clone with ../shared beside it and an empty HOME (8 cores):
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| `signoff run signoff/ossad.toml`, whole | not measured apart | 33.6 min for its spec (1,857 s) and faults (159 s) checks |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.5 min for its checks (30 s) |
-| .ci/run, all of it | 227 min | 35.3 min |
+| `signoff run signoff/ossad.toml`, whole | not measured apart | 32.2 min for its spec (1,712 s) and faults (221 s) checks |
+| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.7 min for its checks (44 s) |
+| .ci/run, all of it | 222 min | 33.8 min |
 
-That run (2026-12-23, ending 19:10 UTC) was made in a clone outside /work, so
-signoff's lock check had no ../shared/lock to compare and was not applicable;
-the lock check passed in the sign-off runs of the working tree. It ended
-SIGNOFF PASS for signoff/ossad.toml and SIGNOFF OPEN for
-signoff/ossad_core.toml and printed the pending list. Its run folders made
-the datasheet's tables and plots. CI is over its 30-minute aim. The supply
-bench, at reltol 1e-4, sets the length of the spec check; the faults took
-2.7 minutes, now that the Miller fault reruns the short loop bench rather
-than the model bench.
+That run (2026-12-24, ending 03:28 UTC) ended SIGNOFF PASS for
+signoff/ossad.toml, with the lock check passed and 3 of 3 faults caught, and
+SIGNOFF OPEN for signoff/ossad_core.toml, with only poly.11 open, and printed
+the pending list. Its run folders made the datasheet's tables and plots. CI
+is still over its 30-minute aim. The supply bench no longer sets its length:
+it runs 4.36 us in place of 5.6 us, with KLU, device bypass and steps of up to
+10 ns between clock edges, and averages each window over whole clock cycles,
+which took 246 s of CPU at tt against 639 s, with 248.85 uA against the long
+run's 248.86 uA on the same design. The three longest benches of the spec
+check are now the offset bench (30 mismatch runs of about 4 to 5 minutes
+each), the tid bench (10 runs of the same length) and the model bench (3 runs
+of about 6 minutes). In that run the supply bench took about 4.3 minutes.
