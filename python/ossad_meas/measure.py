@@ -256,13 +256,11 @@ def pretrim(t, en, ready, vin, vsamp, vout, vcal, wake_end, bits, half, pedestal
     # A level's value is taken at its last quiet sample, which can lie up to
     # LEVEL_BAND into the next edge, so the nearest plateau is taken.
     level = float(np.mean(vcal))
-    ready_at = edge(t, ready, "ready", after=edge(t, en, "en"))
-    found = [(abs(value - level), end) for begin, end, value
-             in levels(t, vin, ready_at, LEVEL_BAND, PLATEAU_MIN)]
+    ready_at, found = plateaus(t, en, ready, vin, vsamp)
+    found = [(abs(value - level), end, offset) for end, value, offset in found]
     if not found or min(found)[0] > 0.5 * STEP_MIN:
         raise MeasureError(f"no vin plateau at VCAL's {level:.4g} V follows READY at {_us(ready_at)}")
-    end = min(found)[1]
-    trimmed = time_mean(t, vsamp - vin, end - PLATEAU_TAIL, end, "the plateau at VCAL")
+    distance, end, trimmed = min(found)
     trimmed_units = dac_units(t, bits, half, end, threshold, pedestal)
 
     if trimmed_units == wake_units:
@@ -299,15 +297,20 @@ def reset_residuals(t, vout, vcal, zero):
             for bit, rise in enumerate(rises)}
 
 
-def residual(t, en, ready, vin, vsamp):
+def plateaus(t, en, ready, vin, vsamp):
+    """READY's rise, and the end, level and VSAMP - VIN of each vin plateau after it."""
     ready_at = edge(t, ready, "ready", after=edge(t, en, "en"))
-    found = levels(t, vin, ready_at, LEVEL_BAND, PLATEAU_MIN)
+    return ready_at, [(end, level, time_mean(t, vsamp - vin, end - PLATEAU_TAIL, end, "a plateau's window"))
+                      for begin, end, level in levels(t, vin, ready_at, LEVEL_BAND, PLATEAU_MIN)]
+
+
+def residual(t, en, ready, vin, vsamp):
+    ready_at, found = plateaus(t, en, ready, vin, vsamp)
     if len(found) < PLATEAU_COUNT:
         raise MeasureError(f"{len(found)} vin plateaus of at least "
                            f"{PLATEAU_MIN * 1e9:.0f} ns follow READY "
                            f"at {_us(ready_at)}, {PLATEAU_COUNT} are needed")
-    offsets = [time_mean(t, vsamp - vin, end - PLATEAU_TAIL, end, "a plateau's window")
-               for begin, end, level in found]
+    offsets = [offset for end, level, offset in found]
     return {"residual_mv": max(abs(offset) for offset in offsets) * 1e3,
             "level_spread_mv": (max(offsets) - min(offsets)) * 1e3}
 
