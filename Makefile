@@ -42,23 +42,32 @@ $(MODEL_OSDI): model/ossad_buffer.va
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-LAYOUT_GDS := $(BUILD)/gds/ossad_opamp.gds $(BUILD)/gds/ossad_trimdac.gds
+CORE_GDS   := $(BUILD)/gds/ossad_opamp.gds $(BUILD)/gds/ossad_trimdac.gds
+BLOCKS     := ossad_bias ossad_calsw ossad_latch
+BLOCK_GDS  := $(BLOCKS:%=$(BUILD)/gds/%.gds)
+LAYOUT_GDS := $(CORE_GDS) $(BLOCK_GDS)
+SHARED_PY  := layout/drawing.py layout/enclosed.py layout/pmos.py
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/*.py $(VENV)/.installed
+$(CORE_GDS) &: layout/ossad_core.py layout/trimdac.py $(SHARED_PY) $(VENV)/.installed
 	@mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/ossad_core.py $(BUILD)/gds
+
+$(BUILD)/gds/%.gds: layout/%.py $(SHARED_PY) $(VENV)/.installed
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON) $< $@
 
 # ring table: doc/rings.txt, committed, made by this target
 rings: venv
 	$(PYTHON) scripts/ring_table.py > doc/rings.txt.new
 	mv doc/rings.txt.new doc/rings.txt
 
-# doc/ossad_opamp.png and doc/ossad_trimdac.png, committed, made by this target
+# doc/CELL.png of every drawn cell, committed, made by this target
 pictures: $(LAYOUT_GDS)
-	$(PYTHON) layout/picture.py $(BUILD)/gds/ossad_opamp.gds doc/ossad_opamp.png
-	$(PYTHON) layout/picture.py $(BUILD)/gds/ossad_trimdac.gds doc/ossad_trimdac.png
+	@for gds in $(LAYOUT_GDS); do \
+	  $(PYTHON) layout/picture.py $$gds doc/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Extracted op-amp
