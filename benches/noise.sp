@@ -3,7 +3,9 @@ OSSAD noise in TRACK at code 32
 * noise.sp : output noise on the sampling capacitor, and input density
 * ==============================================================================
 * ngspice has no periodic noise analysis, so the search phase is estimated
-* from the TRACK density (see the datasheet).
+* from the TRACK density (see the datasheet). A points-per-summary of 1 puts
+* every device's integrated output noise in the noise2 plot, which the post
+* ranks by block.
 
 .include spice/ossad_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -30,7 +32,7 @@ XCS    samp 0    sky130_fd_pr__cap_mim_m3_1 w=20 l=50
 
 .control
 set num_threads=1
-noise v(samp) vsrc dec 20 10 1e9
+noise v(samp) vsrc dec 20 10 1e9 1
 setplot noise1
 * 20 points a decade from 10 Hz, so index 100 is 1 MHz
 let spot_hz = real(frequency[100])
@@ -44,5 +46,6 @@ wrdata noise.dat onoise
 setplot noise2
 let track_uv = onoise_total * 1e6
 print track_uv
+print all > noise_summary.txt
 .endc
 .end

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from ossad_meas import measure
 from ossad_meas.measure import noise_bands
 from ossad_meas.table import MeasureError, write_table
 from meas_cli import printed, run_post
@@ -36,6 +37,92 @@ def test_refuses_unreadable_density(density):
 def test_command_line(tmp_path):
     hz = np.linspace(10, 1e8, 1001)
     write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 10e-9)})
+    (tmp_path / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6))
     result = run_post(tmp_path, "noise")
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout)["noise_uv"] == pytest.approx(100, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Contributors by block
+# ------------------------------------------------------------------------------
+def summary_lines(devices, total):
+    """An ngspice noise2 print: each device with its thermal part, and the total."""
+    lines = [f"onoise_total = {total:.12e}", f"inoise_total = {total * 3:.12e}"]
+    for name, value in devices.items():
+        if name.startswith("m."):
+            lines += [f"onoise_total.{name} = {value:.12e}", f"onoise_total.{name}.id = {value:.12e}",
+                      f"onoise_total.{name}.1overf = 0.000000000000e+00"]
+        else:
+            lines += [f"onoise_total_{name} = {value:.12e}",
+                      f"onoise_total_{name}_thermal = {value:.12e}"]
+    return "\n".join(lines) + "\n"
+
+
+DEVICES = {
+    "m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8": 30e-6,
+    "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8":    40e-6,
+    "r.xtop.xbias.xrs.rbody":                     0.0,
+    "r.xrs.rbody":                                0.0,
+    "m.xtop.xnb5.x0.msky130_fd_pr__nfet_01v8":    0.0,
+}
+
+
+def test_shares_of_a_known_sum():
+    summary = {}
+    for line in summary_lines(DEVICES, 50e-6).splitlines():
+        name, value = line.split(" = ")
+        summary[name] = float(value)
+    shares, ranked, listed = measure.noise_contributors(summary)
+    assert shares["bias"] == pytest.approx(36.0)
+    assert shares["opamp"] == pytest.approx(64.0)
+    assert shares["interface"] == shares["outside"] == 0
+    assert listed == pytest.approx(100.0)
+    assert ranked[0] == (pytest.approx(64.0), "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8")
+
+
+def test_groups():
+    assert measure.noise_group("m.xtop.xlat.xsa_na.msky130_fd_pr__nfet_01v8") == "latch"
+    assert measure.noise_group("m.xtop.xgtrk.x1.msky130_fd_pr__nfet_01v8") == "interface"
+    assert measure.noise_group("r.xrsrc.rbody") == "outside"
+
+
+def test_refuses_a_summary_short_of_the_total():
+    summary = {"onoise_total": 100e-6, "onoise_total.m.xtop.xbias.x1.m": 50e-6,
+               "onoise_total.m.xtop.xbias.x1.m.id": 50e-6}
+    with pytest.raises(MeasureError, match="listed devices"):
+        measure.noise_contributors(summary)
+
+
+def test_refuses_a_summary_without_devices():
+    with pytest.raises(MeasureError):
+        measure.noise_contributors({"onoise_total": 100e-6})
+
+
+def test_command_line_shares(tmp_path):
+    hz = np.linspace(10, 1e8, 1001)
+    write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 5e-9)})
+    (tmp_path / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6))
+    result = run_post(tmp_path, "noise")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["bias_pct"] == pytest.approx(36.0, rel=1e-4)
+    assert figures["opamp_pct"] == pytest.approx(64.0, rel=1e-4)
+    ranked = (tmp_path / "noise_contributors.txt").read_text().splitlines()
+    assert ranked[1].split() == ["64.000", "opamp", "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8"]
+
+
+def test_command_line_refuses_a_garbled_summary(tmp_path):
+    hz = np.linspace(10, 1e8, 1001)
+    write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 5e-9)})
+    (tmp_path / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6) + "onoise_total.m.x\n")
+    result = run_post(tmp_path, "noise")
+    assert result.returncode != 0
+    assert "not 'name = value'" in result.stderr
+
+
+def test_command_line_refuses_a_missing_summary(tmp_path):
+    hz = np.linspace(10, 1e8, 1001)
+    write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 5e-9)})
+    result = run_post(tmp_path, "noise")
+    assert result.returncode != 0

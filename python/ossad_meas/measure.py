@@ -445,3 +445,54 @@ def noise_bands(hz, density):
         "median_hz":    quartiles[1],
         "band_high_hz": quartiles[2],
     }
+
+
+# ------------------------------------------------------------------------------
+# Noise contributors
+# ------------------------------------------------------------------------------
+NOISE_BLOCKS = {"xbias": "bias", "xamp": "opamp", "xdac": "trimdac", "xsw": "switches",
+                "xlat": "latch"}
+NOISE_GROUPS = [*NOISE_BLOCKS.values(), "interface", "outside"]
+
+
+def noise_devices(summary):
+    """Each device's integrated output noise (V rms) from ngspice's noise2 plot.
+
+    A device is an entry with a thermal part under it: '.id' for a MOS,
+    '_thermal' for a resistor body or head."""
+    devices = {}
+    for key, value in summary.items():
+        for prefix in ("onoise_total.", "onoise_total_"):
+            if not key.startswith(prefix):
+                continue
+            name = key[len(prefix):]
+            if f"{key}.id" in summary or f"{key}_thermal" in summary:
+                devices[name] = value
+    return devices
+
+
+def noise_group(device):
+    """Block of a device path such as m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8."""
+    parts = device.split(".")
+    if len(parts) < 3 or parts[1] != "xtop":
+        return "outside"
+    return NOISE_BLOCKS.get(parts[2], "interface")
+
+
+def noise_contributors(summary, tolerance=0.02):
+    """Share of the output noise power of each block, and the devices ranked by power."""
+    if "onoise_total" not in summary:
+        raise MeasureError("the noise summary has no onoise_total")
+    total = summary["onoise_total"] ** 2
+    devices = noise_devices(summary)
+    if total <= 0 or not devices:
+        raise MeasureError("the noise summary lists no device (run .noise with a points-per-summary of 1)")
+    powers = {name: value ** 2 for name, value in devices.items()}
+    listed = sum(powers.values()) / total
+    if abs(listed - 1) > tolerance:
+        raise MeasureError(f"the listed devices hold {100 * listed:.1f}% of the output noise power")
+    shares = {group: 0.0 for group in NOISE_GROUPS}
+    for name, power in powers.items():
+        shares[noise_group(name)] += 100 * power / total
+    ranked = sorted(((100 * power / total, name) for name, power in powers.items()), reverse=True)
+    return shares, ranked, 100 * listed

@@ -25,6 +25,8 @@ COLUMNS = {
     "noise":     ["onoise"],
 }
 STARTUP_FILES = ["startup_en.dat", "startup_ramp.dat"]
+NOISE_FILES   = ["noise.dat", "noise_summary.txt"]
+NOISE_RANKED  = "noise_contributors.txt"
 
 
 def pedestal_units(path=DAC_SCHEMATIC):
@@ -39,6 +41,42 @@ def pedestal_units(path=DAC_SCHEMATIC):
     return count
 
 
+def read_summary(path):
+    """'name = value' lines of an ngspice print, every line parsed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    summary = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        fields = line.split(" = ")
+        try:
+            summary[fields[0].strip()] = float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: line {number} is not 'name = value'") from None
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: line {number} is not 'name = value'")
+    if not summary:
+        raise MeasureError(f"{path}: file is empty")
+    return summary
+
+
+def noise_figures(paths):
+    """Total noise, its band, and each block's share, with the ranked devices written
+    beside the summary."""
+    columns = read_table(paths[0], COLUMNS["noise"], scale="frequency")
+    result = measure.noise_bands(columns["frequency"], columns["onoise"])
+    shares, ranked, listed = measure.noise_contributors(read_summary(paths[1]))
+    result.update({f"{group}_pct": share for group, share in shares.items()})
+    result["listed_pct"] = listed
+    lines = ["# share of output noise power (%), block, device"]
+    lines += [f"{share:8.3f}  {measure.noise_group(name):10s} {name}" for share, name in ranked]
+    Path(paths[1]).with_name(NOISE_RANKED).write_text("\n".join(lines) + "\n")
+    return result
+
+
 def figures(bench, paths):
     if bench == "loop":
         return loop.figures(*loop.read(paths[0]))
@@ -51,8 +89,7 @@ def figures(bench, paths):
         return measure.startup(enable, ramp)
 
     if bench == "noise":
-        columns = read_table(paths[0], COLUMNS[bench], scale="frequency")
-        return measure.noise_bands(columns["frequency"], columns["onoise"])
+        return noise_figures(paths)
 
     columns = read_table(paths[0], COLUMNS[bench])
     t = columns["time"]
@@ -91,10 +128,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted([*COLUMNS, "startup", "loop"]))
     parser.add_argument("file", nargs="*",
                         help="wrdata table, default $SIGNOFF_DIR/BENCH.dat; "
-                             "startup takes its enable and ramp tables")
+                             "startup takes its enable and ramp tables, noise its density "
+                             "table and device summary")
     args = parser.parse_args(argv)
 
-    wanted = 2 if args.bench == "startup" else 1
+    wanted = 2 if args.bench in ("startup", "noise") else 1
     if args.file and len(args.file) != wanted:
         parser.error(f"{args.bench} takes {wanted} file(s), {len(args.file)} given")
     paths = args.file
@@ -102,7 +140,7 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             parser.error("SIGNOFF_DIR is not set and no file is given")
-        names = STARTUP_FILES if args.bench == "startup" else [f"{args.bench}.dat"]
+        names = {"startup": STARTUP_FILES, "noise": NOISE_FILES}.get(args.bench, [f"{args.bench}.dat"])
         paths = [os.path.join(folder, name) for name in names]
 
     try:
