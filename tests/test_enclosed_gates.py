@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_enclosed_gates.py : every core NMOS is an enclosed gate in a p+ ring
+# test_enclosed_gates.py : every drawn NMOS is an enclosed gate in a p+ ring
 # ==============================================================================
 import shutil
 from pathlib import Path
@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CORE = [ROOT / "build" / "gds" / "ossad_opamp.gds", ROOT / "build" / "gds" / "ossad_trimdac.gds"]
+DRAWN = [ROOT / "build" / "gds" / f"{cell}.gds"
+         for cell in ("ossad_opamp", "ossad_trimdac", "ossad_bias", "ossad_calsw", "ossad_latch")]
 
 DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
 NWELL, NSDM, PSDM = (64, 20), (93, 44), (94, 20)
@@ -52,15 +53,15 @@ def gate_faults(path):
 
 
 # ------------------------------------------------------------------------------
-# The drawn core
+# The drawn analog blocks
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("path", CORE, ids=lambda path: path.stem)
-def test_core_nmos_are_enclosed_gates(path):
+@pytest.mark.parametrize("path", DRAWN, ids=lambda path: path.stem)
+def test_drawn_nmos_are_enclosed_gates(path):
     assert path.exists(), f"{path} is missing; run make layout"
     faults, count = gate_faults(path)
     assert faults == []
-    if path.stem == "ossad_opamp":
-        assert count > 0
+    schematic = (ROOT / "spice" / f"{path.stem}.spice").read_text()
+    assert (count > 0) == ("nfet" in schematic)
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +69,7 @@ def test_core_nmos_are_enclosed_gates(path):
 # ------------------------------------------------------------------------------
 def planted_copy(tmp_path, draw):
     """A copy of the op-amp GDS with extra shapes from draw(cell, layer) added."""
-    source = CORE[0]
+    source = DRAWN[0]
     assert source.exists(), f"{source} is missing; run make layout"
     copy = tmp_path / source.name
     shutil.copy(source, copy)
@@ -105,7 +106,7 @@ def rectangular_nmos(cell, layer, x, y):
 
 
 def test_planted_rectangular_nmos_is_caught(tmp_path):
-    x, y = inside_first_ring(CORE[0])
+    x, y = inside_first_ring(DRAWN[0])
     copy = planted_copy(tmp_path, lambda cell, layer: rectangular_nmos(cell, layer, x, y))
     faults, _ = gate_faults(copy)
     assert len(faults) == 1
@@ -114,7 +115,7 @@ def test_planted_rectangular_nmos_is_caught(tmp_path):
 
 def test_planted_nmos_outside_rings_is_caught(tmp_path):
     layout = db.Layout()
-    layout.read(str(CORE[0]))
+    layout.read(str(DRAWN[0]))
     box = layout.top_cells()[0].dbbox()
 
     def ring_outside(cell, layer):
@@ -145,7 +146,7 @@ def test_ring_without_drain_is_caught(tmp_path):
             cell.shapes(layer(PSDM)).insert(db.DBox(*side))
 
     layout = db.Layout()
-    layout.read(str(CORE[0]))
+    layout.read(str(DRAWN[0]))
     box = layout.top_cells()[0].dbbox()
     faults, _ = gate_faults(planted_copy(tmp_path, ring_over_field))
     assert len(faults) == 1
