@@ -15,8 +15,8 @@ from enclosed import (COLUMN_GAP, GATE_DROP, GUARD, MARGIN, ROW_GAP, enclosed_nm
 # ------------------------------------------------------------------------------
 # Rows bottom up, D a dummy tied to VSSA. Each row is mirrored about the cell's
 # centre line, so S1 and S3 (and S2 and S4) see the same neighbours and wires.
-ROWS = (("D", "S1", "S1", "S1", "S3", "S3", "S3", "D"),
-        (None, None, "D", "S2", "S4", "D", None, None))
+ROWS = (("D", "S1", "S1", "S1", "S1", "S3", "S3", "S3", "S3", "D"),
+        (None, None, None, "D", "S2", "S4", "D", None, None, None))
 INNER  = 0.28
 LENGTH = 0.15
 
