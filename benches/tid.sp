@@ -5,8 +5,8 @@ OSSAD residual offset with every NMOS threshold lowered 60 mV
 * Deck template of the tid command bench (python -m ossad_meas.tid), which
 * puts the threshold shifts where the control block marks them. The shift is
 * added to each instance's own delvto, which holds its corner and mismatch
-* draw. The start-up branch current is printed, because a lowered threshold
-* could leave it on.
+* draw. The start-up node SU is printed, because a lowered threshold could
+* leave XMS3, whose gate it is, pulling on the reference.
 
 .include benches/whole_circuit.inc
 .include benches/logic_cosim.inc
@@ -17,16 +17,17 @@ VSRC   src  0 pwl(0 0.4 5.9u 0.4 5.902u 0.2 7.1u 0.2 7.102u 0.6)
 .option reltol=1e-5
 .control
 set num_threads=1
-save v(en) v(ready) v(src) v(samp) @m.xtop.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+save v(en) v(ready) v(src) v(samp) v(xtop.xbias.su)
 * threshold shifts
-tran 0.5n 8.3u
+* Internal steps of at most 5 ns, as in offset.sp
+tran 0.5n 8.3u 0 5n
 let vin      = v(src)
 let vsamp    = v(samp)
 let en       = v(en)
 let ready    = v(ready)
-meas tran startup_na avg @m.xtop.xbias.xms3.msky130_fd_pr__nfet_01v8[id] from=6u to=8u
-let startup_na = 1e9*startup_na
-print startup_na
+meas tran startup_su avg v(xtop.xbias.su) from=6u to=8u
+let startup_su_mv = 1e3*startup_su
+print startup_su_mv
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

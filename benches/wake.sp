@@ -15,7 +15,9 @@ VSRC   src  0 pwl(0 0.6 6u 0.6 6.002u 0.25)
 .control
 set num_threads=1
 save v(en) v(ready) v(src) v(samp) v(vout) v(vcal) v(zero) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
-tran 0.5n 7u
+* Internal steps of at most 5 ns rather than the 0.5 ns print step. They gave
+* the same wake_us and error_mv at tt in 160 s against 234 s.
+tran 0.5n 7u 0 5n
 let vin   = v(src)
 let vsamp = v(samp)
 let en    = v(en)

@@ -119,7 +119,7 @@ to R34 and section 12 cover the review of the loop work.
      - First stage sized for small offset. Start-up current printed in the
        tid run. Run time recorded.
      - offset bench pretrim_mv (sigma 1.0 mV at tt over 10 samples). The tid
-       bench prints startup_na (under 1 pA at tt). A whole-circuit run
+       bench prints startup_su_mv, XMS3's gate (40 mV at tt). A whole-circuit run
        takes 44 s of CPU at tt (README, section 5).
    * - C1
      - READY raised on the TRACK edge lets a controller sample VOUT still

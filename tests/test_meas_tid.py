@@ -76,8 +76,8 @@ def test_deck_needs_its_marker(tmp_path, monkeypatch):
 
 def test_printed_value_and_missing():
     assert tid.printed("x\nshifted = 85\n", "shifted") == 85
-    with pytest.raises(tid.MeasureError, match="printed no startup_na"):
-        tid.printed("shifted = 85\n", "startup_na")
+    with pytest.raises(tid.MeasureError, match="printed no startup_su_mv"):
+        tid.printed("shifted = 85\n", "startup_su_mv")
 
 
 def test_simulation_errors_include_cosimulator_failures():

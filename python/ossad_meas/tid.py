@@ -178,7 +178,7 @@ def main(argv=None):
         columns = read_table(folder / "tid.dat", ["en", "ready", "vin", "vsamp"])
         result = measure.residual(columns["time"], columns["en"], columns["ready"],
                                   columns["vin"], columns["vsamp"])
-        result["startup_na"] = printed(log, "startup_na")
+        result["startup_su_mv"] = printed(log, "startup_su_mv")
         result["nmos_shifted"] = shifted
     except MeasureError as error:
         print(f"ossad_meas.tid: {error}", file=sys.stderr)
