@@ -349,17 +349,29 @@ bootstraps the pair's gate, so the pixel mostly sees S1 and INP's wiring.
 10. Total dose
 ==============
 
-Every NMOS of the op-amp and the trim DAC is a square enclosed gate with its
-drain inside, in a p+ guard ring at VSSA, so edge leakage under field oxide
-has no path from drain to source. Their W and L in the schematics are those
-that Magic extracts from the rings (doc/rings.txt), so LVS matches.
-tests/test_enclosed_gates.py checks every NMOS gate of both GDS files. The
-reference, switches, latch and logic use standard NMOS.
+Every NMOS of the five analog cells (op-amp, trim DAC, reference, switches
+and latch) is a square enclosed gate with its drain inside, in a p+ guard ring
+at VSSA, so edge leakage under field oxide has no path from drain to source
+and none to a neighbouring n+ region. Their W and L in the schematics are
+those that Magic extracts from the rings (doc/rings.txt), so LVS matches.
+tests/test_enclosed_gates.py checks every NMOS gate of the five GDS files and
+catches a planted rectangular gate, a ring outside every p+ ring and a ring
+without a drain.
 
-Threshold shift is calibrated out by the search at every wake-up. The
-residual_offset_tid row lowers every NMOS threshold of the buffer by 60 mV
-(delvto on the extracted core, schematics and kit cells alike) and repeats
-the offset run. Its figure is in section 5.
+The NMOS that remain rectangular are those of the kit's standard cells: the
+calibration logic (ossad_cal) and the interface cells of ossad_top, which
+buffer EN, STROBE and CMP, gate and drive S1 to S4, and invert the DAC bits.
+After dose their leakage adds to the VDDD current and lowers their logic
+thresholds, but each output is held by its PMOS or NMOS partner to a rail, so
+the switch gates and DAC bits keep full levels. The powerdown_current row
+covers VDDA only, and VDDD's current after dose was not simulated.
+
+Threshold shift in the analog cells is calibrated out by the search at every
+wake-up. The residual_offset_tid row lowers every NMOS threshold of the
+buffer by 60 mV (delvto on the extracted analog cells and the kit cells
+alike, 167 devices, each counted as shifted) and repeats the offset run. It
+also prints the start-up node SU, which stays near 40 mV at tt, so the
+start-up branch stays off. Its figures are in section 5.
 
 11. Area
 ========
