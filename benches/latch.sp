@@ -96,6 +96,8 @@ let offset = ((p_up - n_up) + (p_down - n_down)) / 2
 set offset_v  = "$&offset"
 let offset_mv = 1000 * offset
 set offset_mv = "$&offset_mv"
+let offset_abs_mv = abs(offset_mv)
+set offset_abs_mv = "$&offset_abs_mv"
 
 * ------------------------------------------------------------------------------
 * Resolution
@@ -158,6 +160,7 @@ let i_off_ua = -1e6 * i_off
 echo "kick_mv = $&kick_mv"
 echo "resolve_ns = $resolve_ns"
 echo "offset_mv = $offset_mv"
+echo "offset_abs_mv = $offset_abs_mv"
 echo "i_on_ua = $&i_on_ua"
 echo "i_off_ua = $&i_off_ua"
 .endc

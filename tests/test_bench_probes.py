@@ -10,7 +10,7 @@ import pytest
 from ossad_meas.tid import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ["ossad_opamp", "ossad_trimdac"]
+DRAWN = ["ossad_opamp", "ossad_trimdac", "ossad_latch"]
 SCHEMATIC_ONLY = {"headroom"}       # run with --schematic by make review
 BENCHES = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
 
