@@ -118,16 +118,4 @@ xsr_n3 QB    SBN    QBM1  VSSA sky130_fd_pr__nfet_01v8     w=1.72 l=0.15 ad=0.07
 xsr_n4 QBM1  Q      QBM2  VSSA sky130_fd_pr__nfet_01v8     w=1.72 l=0.15 ad=0.078 as=0.966 pd=1.12  ps=7.24
 xsr_n5 QBM2  EN     VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1.72 l=0.15 ad=0.078 as=0.966 pd=1.12  ps=7.24
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* Plain capacitors stand here only for the estimated wiring of long nets
-cw_inp   INP   VSSA  10f
-cw_inn   INN   VSSA  10f
-cw_da    DA    VSSA  5f
-cw_db    DB    VSSA  5f
-cw_ibias IBIAS VSSA  10f
-cw_ckb   CKB   VSSA  5f
-cw_q     Q     VSSA  5f
-
 .ends ossad_latch

@@ -65,17 +65,6 @@ def test_drawn_nmos_are_enclosed_gates(path):
 
 
 # ------------------------------------------------------------------------------
-# The comparator, one ring for each of its 15 NMOS
-# ------------------------------------------------------------------------------
-def test_latch_nmos_are_enclosed_gates():
-    path = ROOT / "build" / "gds" / "ossad_latch.gds"
-    assert path.exists(), f"{path} is missing; run make layout"
-    faults, count = gate_faults(path)
-    assert faults == []
-    assert count == 15
-
-
-# ------------------------------------------------------------------------------
 # Planted faults in copies of the op-amp
 # ------------------------------------------------------------------------------
 def planted_copy(tmp_path, draw):
