@@ -10,10 +10,11 @@ the SAR ADC of a SKY130 microcontroller. It sleeps at a few tens of
 nanoamperes, wakes on EN, trims its own input offset with a 6-bit current DAC
 whose code a successive-approximation search finds in about 3.9 us, and then
 drives the pixel's reset and signal levels (0.2 to 0.6 V) into the ADC's
-2 pF sampling capacitor behind a 500 ohm switch. The op-amp and the trim DAC
-are the drawn core. Every NMOS there is an enclosed gate in a p+ guard ring,
-and the trim is found again at every wake-up, so total-dose threshold shift
-is calibrated out rather than designed around.
+2 pF sampling capacitor behind a 500 ohm switch. Its five analog blocks (the
+op-amp, the trim DAC, the reference, the switches and the comparator) are
+drawn. Every NMOS there is an enclosed gate in a p+ guard ring, and the trim
+is found again at every wake-up, so total-dose threshold shift is calibrated
+out rather than designed around.
 
 The buffer is a two-stage Miller op-amp with a pfet_01v8_lvt input pair and
 an enclosed-gate NMOS common-source output stage. The DAC steers PMOS unit
@@ -50,8 +51,8 @@ the analog blocks are internal.
      - input
      - 0.2 to 0.6 V
      - pixel level, through the imager's output impedance; in TRACK it
-       loads the pixel with 0.62 to 0.74 pF below 100 kHz and over a 0.4 V
-       step, and 0.92 to 1.01 pF at 10 MHz (VIN capacitance bench, section 9)
+       loads the pixel with 0.63 to 0.78 pF below 100 kHz and over a 0.4 V
+       step, and 0.93 to 1.01 pF at 10 MHz (VIN capacitance bench, section 9)
    * - VCAL
      - input
      - 0.4 V
@@ -170,19 +171,18 @@ from EN to a settled output.
 
 Every row of the specification is listed below with its limit and its least,
 typical (median at tt) and greatest figure over the corners, mismatch samples
-and input levels that the row is run at. The extracted core is the op-amp and
-trim DAC extracted by Magic with capacitance, with the reference, switches,
-latch and interface cells as schematics with junction areas and estimated
-wire loads. Residual and offset rows are 10 fixed-seed mismatch samples at
-each corner; the stretch rows gate nothing.
+and input levels that the row is run at. The extracted core is the five
+analog blocks (op-amp, trim DAC, reference, switches and comparator)
+extracted by Magic with capacitance, with the interface cells as the kit's
+standard-cell schematics. Residual and offset rows are 10 fixed-seed mismatch
+samples at each corner; the stretch rows gate nothing.
 
 .. include:: characteristics.rst
 
-The DRC of the op-amp (the kit's poly.11 against enclosed gates) and the
-noise_200 stretch row stand on signoff/pending with their reasons, which the
-README repeats. The rows phase_margin_60, gain_margin_10, dc_gain_69 and
-noise_200 are the design's own stretch rows, all measured by double
-injection or on the extracted core.
+The DRC of the drawn cells (the kit's poly.11 against enclosed gates) stands
+on signoff/pending with its reason, which the README repeats. The rows
+phase_margin_60, gain_margin_10, dc_gain_69 and noise_200 are the design's
+own stretch rows, all measured by double injection or on the extracted core.
 
 6. Curves
 =========
@@ -288,7 +288,7 @@ says little about that step's DNL. The DAC's 60-unit diode raised the LSB by
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figures below are estimates from a .noise analysis in
 TRACK at code 32 on the extracted core (``signoff sim signoff/ossad.toml noise
---corner C --at vin=0.4`` in ``make review`` of 2026-12-24). The band is the
+--corner C --at vin=0.4`` in ``make review`` of 2026-12-24, ending 06:19 UTC). The band is the
 range that holds the middle half of the output noise power.
 
 .. list-table::
@@ -299,22 +299,28 @@ range that holds the middle half of the output noise power.
      - ss_cold
      - ff_hot
    * - Input-referred density at 1 MHz (nV/rtHz)
-     - 23.9
-     - 22.8
-     - 24.4
+     - 22.3
+     - 19.7
+     - 23.7
    * - Output noise on the sampling capacitor, 10 Hz to 1 GHz (uV rms)
-     - 263
-     - 219
-     - 312
+     - 158
+     - 125
+     - 193
    * - Band of the middle half of the power (MHz)
-     - 9.5 to 24.6
-     - 7.4 to 19.2
-     - 12.2 to 29.8
+     - 11.3 to 34.4
+     - 9.2 to 29.5
+     - 13.6 to 39.3
 
 The output noise is the op-amp's thermal noise integrated over the
-closed-loop bandwidth, plus the sampling network's kT/C (45 uV rms). It
-misses the design's 200 uV rms aim (noise_200), which a lower bandwidth would
-meet at the cost of settling.
+closed-loop bandwidth, plus the sampling network's kT/C (45 uV rms). It meets
+the design's 200 uV rms aim (noise_200) at every corner. The bench ranks
+every device's share of the output noise power: the op-amp's devices take 84
+to 86% of it (its PMOS mirror and output source, the first-stage load and
+the CS stage lead, the pair about 6%), the reference 8 to 10%, the bench's
+own 1 kohm pixel source 4 to 5%, and the DAC and switches about 1.5%
+(design review record, section 7). Before the reference was filtered
+(design review record, R35) it set two thirds of the power, and the output
+noise was 219 to 312 uV rms.
 
 During the search the latch decides on VOUT - VCAL after 250 ns of
 integration. Taking the same input density over the noise bandwidth of a
@@ -335,16 +341,16 @@ bootstraps the pair's gate, so the pixel mostly sees S1 and INP's wiring.
      - ff_hot
    * - Small-signal at 100 kHz (pF)
      - 0.68
-     - 0.74
-     - 0.62
+     - 0.75
+     - 0.63
    * - Small-signal at 10 MHz (pF)
      - 0.99
      - 1.01
-     - 0.92
-   * - Charge over a 0.2 to 0.6 V step, over 0.4 V (pF)
-     - 0.68
-     - 0.74
-     - 0.63
+     - 0.93
+   * - Charge over a 0.2 to 0.6 V step, over 0.4 V, up and down (pF)
+     - 0.68, 0.70
+     - 0.75, 0.78
+     - 0.64, 0.64
 
 10. Total dose
 ==============
@@ -376,10 +382,10 @@ start-up branch stays off. Its figures are in section 5.
 11. Area
 ========
 
-The drawn cells and the undrawn blocks take the areas below. The undrawn
-analog blocks are estimates, four times their device and passive area, for
-wells, spacing and wiring. The logic's area is the die of the stock OpenROAD
-flow's run (flow bench).
+The five analog blocks are drawn and take the areas below, the figures
+CELL.area_um2 of ``signoff run signoff/ossad_core.toml``. The logic's area is
+the die of the stock OpenROAD flow's run (flow bench). The top, its interface
+cells and its wiring are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -394,21 +400,31 @@ flow's run (flow bench).
      - 1,993
      - drawn (ossad_trimdac.area_um2 of the same run)
    * - ossad_bias
-     - about 930
-     - estimate
+     - 2,589
+     - drawn (ossad_bias.area_um2 of the same run)
    * - ossad_latch
-     - about 2,850
-     - estimate
+     - 5,568
+     - drawn (ossad_latch.area_um2 of the same run)
    * - ossad_calsw
-     - about 100
-     - estimate
+     - 85
+     - drawn (ossad_calsw.area_um2 of the same run)
    * - ossad_cal (logic)
      - 6,209
      - routed die at 39% utilisation (flow bench, 2026-12-23)
    * - Total
-     - about 27,300
+     - 31,660
      - before top-level wiring
+
+The reference, comparator and switches had been estimated at about 930,
+2,850 and 100 um2; the reference grew with its L 2 rings and its 1.15 pF
+filter MIM, and the comparator with its poly loads and matched preamp rows.
 
 .. image:: ossad_opamp.png
 
 .. image:: ossad_trimdac.png
+
+.. image:: ossad_bias.png
+
+.. image:: ossad_calsw.png
+
+.. image:: ossad_latch.png

@@ -84,7 +84,7 @@ standard PMOS in the latch is now at least 0.3 um long.
 
 The first whole ``signoff run`` failed wake, function, residual_offset and
 bias_startup at ss_cold only. The start-up transistor returned PB to NA, and
-at ss_cold an NMOS Vgs plus a PMOS |Vt| exceeds 1.62 V, so that path clamped
+at ss_cold an NMOS Vgs plus a PMOS threshold magnitude exceeds 1.62 V, so that path clamped
 the core at about 0.2 uA for microseconds. The start-up now pulls PB to VSSA,
 and it turns off when the core current passes the weak pull-up's 1.6 to
 4.4 uA. The startup bench gives 0.22 us at ss_cold.
@@ -401,3 +401,25 @@ RS was first drawn as two 16 um strips in series. The second head added about
 (10.21, 7.01 and 14.31 uA into the op-amp at tt, ss_cold and ff_hot). RS is
 drawn as one 32 um strip between dummies, as in the schematic, and the sinks
 are within 0.5% of the schematic's.
+
+37. Comparator gain raised, decisions slowed at ss_cold
+=======================================================
+
+With every NMOS of the StrongARM at the least ring, the comparator's offset at
+ff_hot, where the preamp gain falls to 3.9, was set mostly by the StrongARM's
+cross-coupled NMOS (1.5 mV rms of the input offset with the old 1/0.15
+devices, 1.0 mV with least rings). Raising the preamp loads to 92 kohm gave a
+gain of 5.8 there, but lifted DA and DB to 0.48 V at ss_cold, where the
+StrongARM's PMOS input pair then took 23 to 40 ns to decide, against the 50 ns
+from strobe to register. The loads went back to 61 kohm, and the
+cross-coupled NMOS took the a 0.28, L 0.35 ring (W 2.585), whose gate is 3.5
+times the least ring's: 0.7 mV rms at ff_hot (latch bench, schematic).
+
+38. Comparator schematic kept its wire estimates
+================================================
+
+The first LVS of the drawn comparator failed before comparing a device: its
+schematic still held seven ideal capacitors (cw_inp to cw_q, 5 to 10 fF)
+that had stood for the wiring, and an ideal element cannot be drawn. The
+extraction now gives the wiring, so the schematic drops them, as the
+reference's had dropped its two; LVS then matched on all five cells.

@@ -5,7 +5,8 @@
 """Write the datasheet's tables of rows and model parameters from the last runs.
 
 Each configuration's build/signoff/NAME/spec/values.csv is read with its
-limits file. Min and max are taken over every corner, sample and point, typ
+limits file (the specification's rows) and the configuration itself (the
+design's own rows, marked own). Min and max are taken over every corner, sample and point, typ
 is the median of the tt values. The model table comes from what the model
 bench printed at each corner of the same run (its command.log).
 """
@@ -36,6 +37,11 @@ SOURCES = {
     "flow": "routed logic",
     "opamp": "extracted op-amp",
     "span": "extracted DAC",
+    "noise": "extracted core",
+    "model_loop": "model fitted to the extracted core",
+    "bias": "extracted reference",
+    "calsw": "extracted switches",
+    "latch": "extracted comparator",
 }
 
 
@@ -45,6 +51,7 @@ def number(value):
 
 def rows_of(config, build):
     limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
     values_path = build / "signoff" / config / "spec" / "values.csv"
     report = build / "signoff" / config / "report.json"
     if not values_path.is_file() or not report.is_file():
@@ -57,7 +64,9 @@ def rows_of(config, build):
     run = f"signoff run signoff/{config}.toml, {stamp:%Y-%m-%d %H:%M} UTC"
 
     rows = []
-    for spec in limits.get("spec", []):
+    specs = [(spec, False) for spec in limits.get("spec", [])]
+    specs += [(spec, True) for spec in own.get("spec", [])]
+    for spec, is_own in specs:
         found = values.get(spec["name"], [])
         limit = []
         if "min" in spec:
@@ -73,7 +82,8 @@ def rows_of(config, build):
                      number(max(numbers))]
         else:
             cells = ["not measured", "", ""]
-        rows.append([spec["name"] + (" (stretch)" if spec.get("stretch") else ""),
+        marks = (["stretch"] if spec.get("stretch") else []) + (["own"] if is_own else [])
+        rows.append([spec["name"] + (f" ({', '.join(marks)})" if marks else ""),
                      " and ".join(limit) or "none", *cells, spec.get("unit", ""),
                      SOURCES.get(bench, bench), run])
     return rows

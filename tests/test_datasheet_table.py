@@ -31,6 +31,7 @@ def test_rows_take_least_median_and_greatest(tmp_path):
     assert rows["residual_offset"][2:5] == ["0.1", "0.2", "0.74"]
     assert rows["settle_200 (stretch)"][1:3] == ["at most 200", "not measured"]
     assert rows["model_agreement"][2] == "not measured"
+    assert rows["noise_200 (stretch, own)"][1:3] == ["at most 200", "not measured"]
     assert rows["settle"][6] == "extracted core"
     assert rows["settle"][7].startswith("signoff run signoff/ossad.toml, ")
 

@@ -5,10 +5,12 @@ active-pixel imager and the SAR ADC of a microcontroller. It sleeps at
 under 30 nA, wakes on EN, trims its own input offset with a 6-bit current DAC whose
 code a successive-approximation search in SystemVerilog finds, and then drives
 the pixel's reset and signal levels (0.2 to 0.6 V) into a 2 pF sampling
-capacitor behind 500 ohm. The op-amp and trim DAC are the drawn core. Every
-NMOS there is an enclosed gate (a square ring with its drain inside) in a p+
-guard ring, and the trim is found again at every wake-up, so total-dose
-threshold shift is calibrated out.
+capacitor behind 500 ohm. Every analog block is drawn: the op-amp and trim
+DAC (the core), the reference, the input and calibration switches and the
+comparator. Every NMOS there is an enclosed gate (a square ring with its
+drain inside) in a p+ guard ring, and the trim is found again at every
+wake-up, so total-dose threshold shift is calibrated out. The logic and the
+interface cells are the kit's standard cells, whose NMOS are rectangular.
 
 ## 1 Block diagram
 
@@ -33,7 +35,7 @@ The sources are laid out as follows.
 | rtl/ | ossad_cal.sv (sequencer and SAR search) and its d_cosim wrapper |
 | model/ | ossad_buffer.va (Verilog-A model of the buffer), ossad_top.spice (the model with the transistor top's ports), typical.spice (tt parameters for the logic bench) |
 | benches/ | plain ngspice decks, one a bench; benches/logic/ holds the logic bench's deck, co-simulation top, monitor and Icarus reset test |
-| layout/ | klayout.db drawing of the core: ossad_core.py (op-amp cell, and the GDS of both cells), enclosed.py (enclosed NMOS rings, guard rings, NMOS groups), pmos.py (finger rows, mirrors, MIM, poly resistor), trimdac.py (DAC cell), drawing.py (layers), picture.py (cell pictures) |
+| layout/ | klayout.db drawing of the analog blocks: ossad_core.py (op-amp cell, and the GDS of the op-amp and DAC), trimdac.py (DAC cell), ossad_bias.py, ossad_calsw.py and ossad_latch.py (one GDS each), enclosed.py (enclosed NMOS rings, guard rings, NMOS groups), pmos.py (finger rows, mirrors, MIM, poly resistor), drawing.py (layers), picture.py (cell pictures) |
 | flow/ | design configuration and SDC of the logic for the stock OpenROAD flow |
 | python/ossad_meas/ | measurements that the decks cannot make, and the command benches tid, model, logic and flow |
 | scripts/ | netlist writer for the synthesised logic, ring table, datasheet tables, trim yield, pixel source sweep |
@@ -42,11 +44,12 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-The op-amp and the trim DAC are simulated from their layouts, extracted by
-Magic with capacitance (the op-amp by `make extract`, with the MIM's cap
-plane between its metals so that the plates are not counted twice); the reference, switches, latch and interface cells
-are schematics with junction areas and estimated wire loads. That mix is
-called the extracted core below. Every figure was made by
+The five analog blocks are simulated from their layouts, extracted by Magic
+with capacitance (the op-amp by `make extract`, with the MIM's cap plane
+between its metals so that the plates are not counted twice; the reference,
+DAC, switches and comparator by signoff's own extraction); the interface
+cells and, in the supply bench, the logic are the kit's standard-cell
+schematics. That mix is called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
 these sources in the clean-clone CI run of section 5 (2026-12-24):
 signoff/ossad.toml ended SIGNOFF PASS, and signoff/ossad_core.toml SIGNOFF
@@ -116,19 +119,27 @@ The planted faults and the rows that catch them are listed below.
 | tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_phase_margin, the fitted model loop's phase margin (32.0 deg at ff_hot) |
 
 The drawn cells are shown below, made by `make pictures` from the GDS that
-`make layout` writes (doc/ossad_opamp.png and doc/ossad_trimdac.png are
-committed outputs of that target). Their areas are the figures
-ossad_opamp.area_um2 and ossad_trimdac.area_um2 of
+`make layout` writes (doc/CELL.png are committed outputs of that target).
+Their areas are the figures CELL.area_um2 of
 `signoff run signoff/ossad_core.toml`.
 
 | Cell | Size | Area | Content |
 |---|---|---|---|
 | ossad_opamp | 179.7 x 84.7 um | 15,216 um2 | pair (20 + 20 fingers of 7.5 um, cross-coupled common centroid), mirrors (5 tail and 12 output units), load pair (6 + 6 rings a 3 L 3, common centroid in a dummy frame), CS stage (32 rings), enable switches, Cc 5.7 pF MIM, Rz 1.5 kohm |
 | ossad_trimdac | 45.8 x 43.5 um | 1,993 um2 | 132 units of 0.42/6 um (60 of them the diode, 8 the pedestal) in a common-centroid array with a dummy ring, steering switches scaled with bit weight |
+| ossad_bias | 80.8 x 32.0 um | 2,589 um2 | beta multiplier, start-up copy and sinks as one 3 x 7 array of L 2 rings (XMN1 centred among the four XMN2 rings, each sink pair mirrored about the centre column), start-up and enable rings beside it, the PMOS mirror as A B C C B A in one well, the sink's degeneration strips with dummies under the 1.15 pF filter MIM, RS as one strip |
+| ossad_calsw | 16.3 x 5.2 um | 85 um2 | S1 and S3 four least rings each, S2 and S4 one each, every row mirrored about the cell's centre line between dummies so that S1 and S3 see the same neighbours and wires |
+| ossad_latch | 44.2 x 125.9 um | 5,568 um2 | preamp pair as two rows of four units in common centroid with end dummies, its 2 x 128 um poly loads interleaved between dummies, the StrongARM's PMOS, rings and tracks mirrored about one axis between VSSA shield tracks, SR latch and buffers as least rings |
 
 ![ossad_opamp](doc/ossad_opamp.png)
 
 ![ossad_trimdac](doc/ossad_trimdac.png)
+
+![ossad_bias](doc/ossad_bias.png)
+
+![ossad_calsw](doc/ossad_calsw.png)
+
+![ossad_latch](doc/ossad_latch.png)
 
 The wake plot below was made by `make plots` from the wake bench at tt of the
 sign-off run above: the sampling capacitor against VIN, the DAC code during
@@ -143,8 +154,8 @@ against the model.
 make sim        # whole circuit at tt: wakes, trims, tracks; prints figures, writes build/sim/wake_tt.png
 make test       # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 make model      # build/model/ossad_buffer.osdi from model/ossad_buffer.va (OpenVAF)
-make layout     # build/gds/ossad_opamp.gds and build/gds/ossad_trimdac.gds
-make pictures   # doc/ossad_opamp.png and doc/ossad_trimdac.png from the GDS
+make layout     # build/gds/CELL.gds of the five drawn cells
+make pictures   # doc/CELL.png of the five drawn cells, from the GDS
 make plots      # doc/wake_tt.png, doc/step_tt.png and doc/loop_tt.png from the last signoff run
 make datasheet  # doc/characteristics.rst and doc/model_parameters.rst from the last signoff runs
 make yield      # model trim yield over 10,000 draws a corner, into doc/yield.rst and doc/yield.png
@@ -157,31 +168,32 @@ make source-sweep # step bench over the pixel source resistance, into doc/source
 `make` alone builds what the benches need: the Python environment in .venv
 (with the `klayout` and `scipy` packages), the compiled model, the logic's
 d_cosim image (Icarus), its synthesised sky130_fd_sc_hd netlist (Yosys), and
-the GDS of the drawn core. The GDS is never committed. `make yield` is not
+the GDS of the five drawn cells. The GDS is never committed. `make yield` is not
 part of CI; its last record is doc/yield.rst.
 
 ## 4 Sign-off
 
 The project needs the `signoff` command of this machine, which judges every
 row of signoff/ossad.toml (the whole buffer, kind models) and of
-signoff/ossad_core.toml (the drawn op-amp and DAC, kind analog: DRC, LVS and
-one row on each cell). Only SIGNOFF PASS on its last line is signed off.
+signoff/ossad_core.toml (the five drawn cells, kind analog: DRC, LVS, the
+locked row on each of the op-amp and DAC and the project's own row on each of
+the reference, switches and comparator). Only SIGNOFF PASS on its last line is signed off.
 SIGNOFF OPEN means that all that fails is on signoff/pending, and `make test`
 prints that list. `make test` fails on SIGNOFF FAIL or ERROR.
 
-The op-amp's enclosed gates cannot pass the kit's rule poly.11 (no turn of
-poly on diffusion), which Magic checks on every transistor; the item
-ossad_core:drc:ossad_opamp/poly.11 stays on signoff/pending with its reason.
-KLayout's deck is clean on both cells and Magic finds nothing else. Because
-signoff checks no enclosed gate, tests/test_enclosed_gates.py reads both GDS
-files and fails on any NMOS gate without a hole, with no drain in its hole,
-or outside a p+ ring, and catches a planted rectangular NMOS in a copy.
+Enclosed gates cannot pass the kit's rule poly.11 (no turn of poly on
+diffusion), which Magic checks on every transistor; the item
+ossad_core:drc:*/poly.11 stays on signoff/pending with its reason, for every
+drawn cell. KLayout's deck is clean on the five cells and Magic finds nothing
+else. Because signoff checks no enclosed gate, tests/test_enclosed_gates.py
+reads the five GDS files and fails on any NMOS gate without a hole, with no
+drain in its hole, or outside a p+ ring, and catches a planted rectangular
+NMOS in a copy of the op-amp.
 
-signoff/pending holds three items, each with its figure and reason: poly.11
-on the op-amp's enclosed gates, the near-supply variant (ossad_folded, whose
-locked rows are copied but not built yet), and the noise_200 stretch aim
-(219 to 312 uV rms against 200). Every part of the base specification is
-built.
+signoff/pending holds two items, each with its reason: poly.11 on the
+enclosed gates of the drawn cells, and the near-supply variant (ossad_folded,
+whose locked rows are copied but not built yet). Every part of the base
+specification is built.
 
 ## 5 Tests and run time
 
