@@ -110,8 +110,9 @@ within 0.4 mV in 300 ns at ss_cold, the worst corner (299.5 ns, against
 302.5 ns at 10.2 kohm), and ff_hot settles in 265 ns at 11.9 kohm. These
 figures come from ``make source-sweep`` (doc/source_resistance.txt), a sweep
 of a copy of the step bench on the extracted core. It was run with the DAC's
-earlier 68-unit diode; the present one moved the step at 1 kohm and ss_cold
-from 159.0 to 160.3 ns, which lowers the limit by under 0.1 kohm.
+earlier 68-unit diode and before the reference, switches and comparator
+were drawn; since then the step at 1 kohm and ss_cold has moved from 159.0 to
+160.5 ns (settle row of section 5), which lowers the limit by under 0.1 kohm.
 
 4. Operation
 ============
@@ -278,7 +279,11 @@ The worst draws carry latch offsets of 2.9 to 8.1 mV, which the pre-gain of
 the DAC's MSB step (codes 33 to 37 are found in the worst draws), so the run
 says little about that step's DNL. The DAC's 60-unit diode raised the LSB by
 13% at every corner, and with it the worst draw at ff_hot from 1.011 mV (run of
-2026-12-23, 68-unit diode) to 1.191 mV.
+2026-12-23, 68-unit diode) to 1.191 mV. The run predates the drawn reference,
+switches and comparator and was not repeated: it draws the latch offset from
+the schematic comparator's sigma (2.33 mV at ff_hot, against 1.14 mV for the
+drawn one in ``make review``), and its model was fitted to the core before
+the reference was redrawn.
 
 .. image:: yield.png
 

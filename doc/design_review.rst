@@ -7,12 +7,14 @@ OSSAD design review record
 
 The plan was reviewed before design work. Each finding below states the
 failing case, its severity, the fix taken into the design and the test or run
-that covers it. Each figure names the command that made it and says whether it is on the
-schematic or the extracted core (op-amp and trim DAC drawn, the other blocks
-as schematics). Runs not done yet are marked "not run". Rows R1 to R22 and C3
-give the figures of the design when each was closed; the loop rework of R23
-to R29 changed the op-amp, sections 3 to 11 give its figures now, and R30
-to R34 and section 12 cover the review of the loop work.
+that covers it. Each figure names the command that made it and says whether
+it is on the schematic or the extracted core (the five analog blocks drawn
+since section 13; before that the op-amp and trim DAC drawn and the other
+blocks as schematics). Runs not done yet are marked "not run". Rows R1 to R22
+and C3 give the figures of the design when each was closed; the loop rework
+of R23 to R29 changed the op-amp, sections 3 to 11 give its figures now, R30
+to R34 and section 12 cover the review of the loop work, and R35 and
+section 13 the drawing of the reference, switches and comparator.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +198,8 @@ to R34 and section 12 cover the review of the loop work.
      - Latch bench over 30 samples at every corner in ``make review``.
      - Sigma 1.60 mV at tt, 1.27 mV at ss_cold and 2.33 mV at ff_hot
        (``signoff sim signoff/ossad.toml latch --corner C --samples 30``).
+       Drawn comparator, extracted: 1.09, 1.07 and 1.14 mV (``make review``,
+       section 13).
        Three sigma at ff_hot is 7.0 mV, over the 4.5 mV budget (C3).
    * - R18
      - The offset before trim is systematic; centring it puts half of all
@@ -207,9 +211,10 @@ to R34 and section 12 cover the review of the loop work.
      - Span bench os_zero_mv (extracted DAC, 60-unit diode): -0.15, -0.09
        and -0.22 mV at tt, ss_cold and ff_hot, the op-amp's own offset at
        zero net trim. Offset bench over 10 samples a corner (``signoff run
-       signoff/ossad.toml``, 2026-12-24): pretrim_mv -1.64 to +0.59 mV, so
-       no sample sits 4 LSB below zero net trim at code 31/32, and the
-       pedestal's share at WAKE is 3.2 to 5.7 mV.
+       signoff/ossad.toml``, 2026-12-24, every analog block drawn):
+       pretrim_mv -1.35 to +0.86 mV, so no sample sits 4 LSB below zero net
+       trim at code 31/32, and the pedestal's share at WAKE is 3.0 to
+       6.0 mV.
    * - R19
      - Magic's W for a square ring is near 4(a + L), which a conformal
        model puts 25 to 30% above the device's real W.
@@ -297,10 +302,11 @@ to R34 and section 12 cover the review of the loop work.
        this loop gain (section 10).
      - Landed core: 49.1 to 69.9 degrees at the corners, 40.8 to 54.6 over
        10 mismatch samples at ff_hot and 0.4 V, 2.9 dB of peaking
-       (section 3). Resized core: 64.5 degrees at ff_hot and 60.6 at the
-       worst crossing, no peaking at any corner or crossing, and
+       (section 3). Resized core, every analog block drawn: 65.1 degrees at
+       ff_hot and 61.1 at the worst crossing, no peaking at any corner or crossing, and
        58.6 to 64.2 degrees over 10 mismatch samples at that crossing
-       (``make review``).
+       (``make review``), 59.7 to 64.8 with every analog block drawn
+       (section 3).
        The single injection now reads 3 to 4 degrees high.
    * - R24
      - Rz of 2.9 kohm left a loop-gain floor near gm1 Rz / 2, about -5 dB,
@@ -309,11 +315,11 @@ to R34 and section 12 cover the review of the loop work.
      - Rz 1.5 kohm (l = 4 um), Cc 5.7 pF, a 150/3 um pair at 50 uA, load
        rings a 3 L 3, CS stage 32 rings at 120 uA (section 8). Stretch rows
        phase_margin_60, gain_margin_10 and dc_gain_69 in signoff/ossad.toml.
-     - Extracted core, every corner and crossing at 0.2, 0.4 and 0.6 V:
-       phase margin 60.6 degrees or more, gain margin 11.4 dB or more, DC
-       gain 69.2 dB or more (sections 3 and 4). Step 159.0 ns at ss_cold and
-       161.8 ns at the worst crossing, so settle_200 is met; the aim of
-       150 ns is missed by up to 12 ns.
+     - Extracted core (every analog block drawn), every corner and crossing
+       at 0.2, 0.4 and 0.6 V: phase margin 61.1 degrees or more, gain margin
+       11.6 dB or more, DC gain 69.2 dB or more (sections 3 and 4). Step
+       160.5 ns at ss_cold and 162.0 ns at the worst crossing, so settle_200
+       is met; the aim of 150 ns is missed by up to 12 ns.
    * - R25
      - LD1 carried 1,588 um2 of CS gate, more than Cc, and LD2 740 um2.
      - medium
@@ -350,7 +356,7 @@ to R34 and section 12 cover the review of the loop work.
      - low
      - ff_cold_lv and ff_cold_hv (ff, -40 C, 1.62 and 1.98 V) added to
        benches/crossings.toml and ``make crossings``.
-     - Section 4: 62.6 and 64.5 degrees, extracted core.
+     - Section 4: 63.4 and 64.9 degrees, extracted core.
    * - R29
      - No input capacitance was given for VIN, and the noise came from the
        peaking loop.
@@ -359,8 +365,8 @@ to R34 and section 12 cover the review of the loop work.
        and over a 0.4 V step. The noise bench prints the total and the band
        that holds the middle half of its power; noise_200 is a stretch row.
      - Datasheet pin table and noise section (``make review``). The noise
-       is 219 to 312 uV rms, so noise_200 is missed and listed in
-       signoff/pending.
+       was 219 to 312 uV rms, and noise_200 was missed, until the reference
+       was filtered (R35): 125 to 193 uV rms, met at every corner.
    * - R30
      - The span bench took its reference at code 32 with the half cell,
        4 LSB below zero net trim (code 35.5, the pedestal counted). It
@@ -414,10 +420,27 @@ to R34 and section 12 cover the review of the loop work.
      - low
      - The reference must keep its start-up well under 0.95 us at every
        corner when it is resized for enclosed gates, or WAKE grows with it.
-     - bias_startup row of ``signoff run signoff/ossad.toml`` (2026-12-24):
-       0.19, 0.26 and 0.15 us at tt, ss_cold and ff_hot, and 0.24 us or less
-       at the crossings (section 4); wake row 3.93 us at every corner. The
-       reference is not resized yet.
+     - Before the resize, bias_startup row of ``signoff run
+       signoff/ossad.toml`` (2026-12-24, 03:30 UTC): 0.19, 0.26 and 0.15 us
+       at tt, ss_cold and ff_hot. The reference was resized for enclosed
+       gates and filtered for noise (R35), which slowed its start-up to 0.43,
+       0.59 and 0.32 us on the extracted cell alone (bias_start row of
+       ``signoff run signoff/ossad_core.toml``) and 0.55 us or less at the
+       crossings (section 4); the whole circuit's figures are in section 13.
+   * - R35
+     - The reference set 64 to 72% of the output noise power at every corner
+       (XMN1 alone 22 to 26%, then XMP1, XMP2 and the op-amp's two sinks, 7
+       to 11% each), and section 7 put the noise on the op-amp's pair and
+       load, which the per-device summary does not bear out.
+     - medium
+     - The noise bench keeps ngspice's per-device summary, prints each
+       block's share and writes the devices ranked (noise_contributors.txt).
+       The reference was redrawn with L 2 um enclosed gates and gives the
+       op-amp a sink branch of its own, degenerated by 2 x 52 um of poly
+       and filtered by a 1.15 pF MIM to about 2.3 MHz (failures 32 and 33).
+     - Noise bench at each corner, VIN 0.4 V (section 7): the reference's
+       share 8.7, 9.6 and 8.3% at tt, ss_cold and ff_hot, and 158, 125 and
+       193 uV rms; noise_200 is met at every corner.
 
 2. Enclosed-gate rings
 ======================
@@ -539,10 +562,9 @@ Over 10 mismatch samples at ff_hot and 0.4 V (``--samples 10``) the landed
 core gave 40.8 to 54.6 degrees, 4.3 to 6.5 dB of gain margin and 1.1 to
 5.2 dB of peaking.
 
-The resized op-amp (sections 8 and 11) gives the figures below on the core
-extracted by ``make extract``, from the same commands (corners from
-``signoff sim signoff/ossad.toml loop --corner C``, crossings from
-``make crossings``).
+The resized op-amp (sections 8 and 11) gives the figures below on the
+extracted core, the five analog blocks drawn (corners from the loop bench of
+the CI run in the README, crossings from ``make crossings`` of section 4).
 
 .. list-table::
    :header-rows: 1
@@ -554,71 +576,75 @@ extracted by ``make extract``, from the same commands (corners from
      - Unity gain (MHz)
      - Peaking (dB)
    * - tt
-     - 73.3
-     - 68.8 (0.6 V)
-     - 12.9
-     - 8.3
+     - 73.2
+     - 69.4 (0.6 V)
+     - 12.8
+     - 8.5
      - 0.0
    * - ss_cold
      - 74.0
-     - 69.9 (0.6 V)
-     - 14.4
-     - 6.4
+     - 70.9 (0.6 V)
+     - 13.9
+     - 6.8
      - 0.0
    * - ff_hot
      - 70.4
-     - 64.5 (0.6 V)
-     - 11.4
-     - 10.8
+     - 65.1 (0.6 V)
+     - 11.6
+     - 10.7
      - 0.0
    * - ss, -40 C, 1.98 V
-     - 74.5
-     - 73.3 (0.2 V)
-     - 13.7
+     - 74.4
+     - 73.5 (0.2 V)
+     - 13.8
      - 8.0
      - 0.0
    * - ff, 85 C, 1.62 V
      - 69.2
-     - 62.4 (0.6 V)
-     - 11.4
+     - 63.7 (0.6 V)
+     - 11.6
      - 9.7
      - 0.0
    * - ss, 85 C, 1.62 V
-     - 72.3
-     - 71.3 (0.6 V)
-     - 12.8
-     - 6.5
+     - 72.2
+     - 72.2 (0.6 V)
+     - 12.6
+     - 6.8
      - 0.0
    * - ff, 85 C, 1.98 V, res and cap high
-     - 71.6
-     - 74.3 (0.2 V)
-     - 13.1
-     - 6.9
+     - 71.5
+     - 75.1 (0.2 V)
+     - 13.0
+     - 7.1
      - 0.0
    * - ss, -40 C, 1.62 V, res and cap low
      - 74.2
-     - 60.6 (0.6 V)
+     - 61.1 (0.6 V)
      - 12.3
-     - 10.3
+     - 10.5
      - 0.0
    * - ff, -40 C, 1.62 V
-     - 73.5
-     - 62.6 (0.6 V)
-     - 12.7
-     - 9.6
+     - 73.4
+     - 63.4 (0.6 V)
+     - 12.6
+     - 9.9
      - 0.0
    * - ff, -40 C, 1.98 V
-     - 74.1
-     - 64.5 (0.6 V)
-     - 12.6
-     - 11.2
+     - 74.0
+     - 64.9 (0.4 V)
+     - 12.5
+     - 11.3
      - 0.0
 
-The DC gain is lowest at 0.2 V and the margins at 0.6 V everywhere. Over 10
+The DC gain is lowest at 0.2 V everywhere, and the phase margin at 0.6 V
+but at three crossings. Over 10
 mismatch samples at the worst point, ss, -40 C, 1.62 V, res and cap low
-(``make review``), the phase margin is 60.5 to 64.2 degrees at 0.2 V,
-60.0 to 63.6 at 0.4 V and 58.6 to 61.4 at 0.6 V, and the gain margin
-11.2 dB or more. At ff_hot the same run gives 63.4 to 66.2 degrees. The voltage injection
+(``make review``, with the five analog blocks extracted), the phase margin
+is 61.7 to 64.8 degrees at 0.2 V, 61.3 to 64.4 at 0.4 V and 59.7 to 62.4 at
+0.6 V, and the gain margin 11.5 dB or more. At ff_hot the same run gives
+64.2 to 66.9 degrees and a gain margin of 10.9 dB or more. The run before
+the reference, switches and comparator were drawn gave 58.6 to 64.2 degrees
+at that crossing. The voltage injection
 alone now reads 3 to 4 degrees high, against 11 to 18 before, because the
 pair's gate behind S3 is half as large.
 
@@ -630,8 +656,8 @@ ranges allow, with ``make crossings`` (benches/crossings.toml): loop at 0.2,
 0.4 and 0.6 V, step, startup, span and latch, once on the schematic and once
 on the extracted core. The lowest or highest figure of each bench is given
 below; the full lines are in doc/crossings_schematic.txt and
-doc/crossings_extracted.txt, from the run of 2026-12-24 with the DAC's
-60-unit diode. Span is the reach toward code 63 about zero net trim, the
+doc/crossings_extracted.txt, from the run of 2026-12-24 (ending 07:01 UTC)
+with the five analog blocks drawn; the extracted core there holds all five. Span is the reach toward code 63 about zero net trim, the
 smaller side (section 12).
 
 .. list-table::
@@ -646,66 +672,69 @@ smaller side (section 12).
      - Span (mV)
      - Latch resolve (ns)
    * - ss, -40 C, 1.98 V
-     - 74.5 / 74.5
-     - 75.4 / 73.4
-     - 14.3 / 13.7
-     - 157.8 / 154.4
-     - 0.204
-     - 22.5
-     - 1.43
+     - 74.4 / 74.4
+     - 75.5 / 73.5
+     - 14.5 / 13.8
+     - 158.4 / 154.8
+     - 0.536
+     - 23.0
+     - 3.88
    * - ff, 85 C, 1.62 V
      - 69.2 / 69.2
-     - 64.5 / 62.5
-     - 11.7 / 11.3
-     - 86.8 / 95.9
-     - 0.190
-     - 38.0
-     - 1.91
+     - 65.7 / 63.7
+     - 12.0 / 11.6
+     - 85.0 / 86.9
+     - 0.351
+     - 38.7
+     - 5.23
    * - ss, 85 C, 1.62 V
-     - 72.3 / 72.3
-     - 73.3 / 71.4
-     - 13.3 / 12.8
-     - 164.0 / 155.1
-     - 0.227
-     - 32.8
-     - 3.01
+     - 72.2 / 72.2
+     - 74.1 / 72.2
+     - 13.1 / 12.6
+     - 163.5 / 155.2
+     - 0.547
+     - 33.7
+     - 7.76
    * - ff, 85 C, 1.98 V, res and cap high
-     - 71.5 / 71.6
-     - 76.2 / 74.4
-     - 13.5 / 13.1
-     - 166.9 / 162.2
-     - 0.160
-     - 33.0
-     - 1.10
+     - 71.4 / 71.5
+     - 76.8 / 75.1
+     - 13.4 / 13.0
+     - 166.5 / 162.0
+     - 0.509
+     - 34.7
+     - 3.15
    * - ss, -40 C, 1.62 V, res and cap low
-     - 74.1 / 74.1
-     - 62.8 / 60.7
+     - 74.1 / 74.2
+     - 63.2 / 61.1
      - 12.9 / 12.3
-     - 96.3 / 119.9
-     - 0.235
-     - 25.2
-     - 3.54
+     - 94.9 / 115.8
+     - 0.384
+     - 25.1
+     - 8.84
    * - ff, -40 C, 1.62 V
      - 73.4 / 73.4
-     - 64.7 / 62.7
+     - 65.4 / 63.4
      - 13.2 / 12.6
-     - 100.9 / 102.9
-     - 0.215
-     - 26.1
-     - 2.79
+     - 97.6 / 98.9
+     - 0.375
+     - 26.2
+     - 7.22
    * - ff, -40 C, 1.98 V
      - 74.0 / 74.0
-     - 66.7 / 64.6
-     - 13.0 / 12.5
-     - 87.9 / 87.3
-     - 0.168
-     - 25.3
-     - 1.00
+     - 67.0 / 64.9
+     - 13.1 / 12.5
+     - 87.7 / 85.9
+     - 0.331
+     - 25.9
+     - 2.83
 
-Each pair of figures is schematic / extracted core; start-up and span are
-extracted, and the latch is a schematic block. The settling at ss, -40 C,
-1.62 V with low passives carries an overshoot of 11.7 mV after slewing, which
-the step bench prints as ring_mv; it is back in the band within 120 ns. The
+Each pair of figures is schematic / extracted core; start-up, span and the
+latch's decision time are extracted. The start-up is the filtered
+reference's (R34, R35), 0.55 us at most against 0.24 us before it was
+redrawn, and the latch's decisions are about twice as slow as on its
+schematic (section 13). The settling at ss, -40 C, 1.62 V with low passives
+carries an overshoot of 11.2 mV after slewing, which the step bench prints
+as ring_mv; it is back in the band within 120 ns. The
 first op-amp, run the same way, gave 65.5 dB at ff, 85 C, 1.62 V and 0.2 V
 (failure 12), and the landed op-amp settled in up to 231 ns at ff, 85 C,
 1.98 V with high passives.
@@ -720,7 +749,8 @@ The loop and step benches were run on the schematic (``signoff sim
 signoff/ossad.toml BENCH --schematic --corner C``) and on the extracted core
 (the same without --schematic, with the netlist of ``make extract``). The
 op-amp schematic carries no estimated wire loads, because the extraction
-gives the real ones.
+gives the real ones. These runs predate the drawing of the reference,
+switches and comparator (section 13), and were not repeated after it.
 
 .. list-table::
    :header-rows: 1
@@ -776,10 +806,10 @@ current (reference, DAC and latch), which does not move with VIN.
 7. Noise and VIN capacitance
 ============================
 
-The noise bench (.noise in TRACK at code 32, VIN = 0.4 V, extracted core)
-and the VIN capacitance bench (benches/vincap.sp, VIN driven by an ideal
-source) were run by ``make review``. The noise band is the range that holds
-the middle half of the output noise power.
+The noise bench (.noise in TRACK at code 32, VIN = 0.4 V, the five analog
+blocks extracted) and the VIN capacitance bench (benches/vincap.sp, VIN
+driven by an ideal source) were run by ``make review``. The noise band is the
+range that holds the middle half of the output noise power.
 
 .. list-table::
    :header-rows: 1
@@ -791,34 +821,86 @@ the middle half of the output noise power.
      - At 10 MHz (pF)
      - Over a 0.4 V step (pF)
    * - tt
-     - 264
-     - 9.5 to 24.6
+     - 158
+     - 11.3 to 34.4
      - 0.68
      - 0.99
-     - 0.68 up, 0.69 down
+     - 0.68 up, 0.70 down
+   * - ss_cold
+     - 125
+     - 9.2 to 29.5
+     - 0.75
+     - 1.01
+     - 0.75 up, 0.78 down
+   * - ff_hot
+     - 193
+     - 13.6 to 39.3
+     - 0.63
+     - 0.93
+     - 0.64 up, 0.64 down
+
+The noise bench keeps ngspice's per-device summary (.noise with one point a
+summary), adds each device's integrated output noise power to its block and
+writes the devices ranked to noise_contributors.txt in its run folder. The
+table below gives each block's share of the output noise power before and
+after the reference was redrawn. The figures before are the same bench on
+the sources before this change (the op-amp and DAC extracted, the reference,
+switches and comparator as schematics), run at every corner with
+``signoff sim signoff/ossad.toml noise --corner C --at vin=0.4``; those after
+are the ``make review`` run above. "Outside" is the bench's own 1 kohm pixel
+source resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output noise, before (uV rms)
+     - Reference, before
+     - Op-amp, before
+     - Output noise, after (uV rms)
+     - Reference, after
+     - Op-amp, after
+     - DAC, switches, outside, after
+   * - tt
+     - 263
+     - 67.2%
+     - 30.5%
+     - 158
+     - 8.7%
+     - 84.9%
+     - 1.0, 0.5, 4.9%
    * - ss_cold
      - 219
-     - 7.4 to 19.2
-     - 0.74
-     - 1.01
-     - 0.74 up, 0.76 down
+     - 71.6%
+     - 26.2%
+     - 125
+     - 9.6%
+     - 83.5%
+     - 1.0, 0.6, 5.4%
    * - ff_hot
      - 312
-     - 12.1 to 29.8
-     - 0.62
-     - 0.92
-     - 0.63 up, 0.63 down
+     - 64.3%
+     - 33.4%
+     - 193
+     - 8.3%
+     - 85.8%
+     - 1.0, 0.5, 4.4%
 
-The landed core gave 346 to 432 uV rms, most of it from the peaking between
-10 and 30 MHz. With the peaking gone the noise still lies around the
-closed-loop bandwidth, where the op-amp's input-referred 23 nV/rtHz
-(thermal noise of the pair and load) is integrated up to about 1.6 times
-the unity-gain frequency. Reaching 200 uV rms would need a lower bandwidth
-or more pair and load transconductance for the same bandwidth, and both work
-against settling, so the stretch row noise_200 is missed and listed in
-signoff/pending with these figures. Below crossover the loop bootstraps the
-pair's gate, so VIN sees about 0.7 pF (S1, INP's wiring and what is left of
-the gate); near crossover the bootstrap fades and it rises to 1 pF.
+Before, the reference's largest devices were XMN1 (24.2% at tt), XMP1 and
+XMP2 (9.4 and 9.0%), the two sinks into IOPA (7.8% each) and RS (4.4%). Its
+current noise reaches OUT through the op-amp's mirrors, which copy IOPA five
+times into the tail and twelve times into the output source, and the loop
+cannot suppress that current near crossover. Section 7 of this record said
+before that the noise was the pair's and load's; the per-device summary does
+not bear that out (R35). The reference now feeds the op-amp through a sink
+branch of its own, filtered to about 2.3 MHz (failures 32 and 33). After,
+the op-amp's own devices lead, summed over their extracted units at tt: its
+PMOS mirror, tail and output source (27.3%, of which the IBIAS diode alone
+17.1%), the first-stage load (24.3%), the CS stage (21.8%), the pair (6.4%)
+and Rz (5.0%). The same order holds at ss_cold and ff_hot. noise_200 is met
+at every corner. Below crossover the loop bootstraps the pair's gate, so VIN
+sees about 0.7 pF (S1, INP's wiring and what is left of the gate); near
+crossover the bootstrap fades and it rises to 1 pF.
 
 8. Loop proportions
 ===================
@@ -951,8 +1033,8 @@ The latch decides on VOUT - VCAL after 250 ns of INTEGRATE, so its offset is
 divided by the pre-gain 1 + 2 pi GBW 250 ns. The budget below takes each
 corner's gain-bandwidth and LSB from the model bench and the input-level and
 RESET terms from the offset bench, all in the sign-off run of the README's
-section 5 (2026-12-24), and the latch bench's sigma over 30 mismatch samples
-(``make review``). The input-level term is the largest spread of the residual
+section 5 (2026-12-24, the five analog blocks extracted), and the latch
+bench's sigma over 30 mismatch samples (``make review``, drawn comparator). The input-level term is the largest spread of the residual
 over 0.2, 0.4 and 0.6 V in any of the 10 samples (level_spread_mv), which
 replaces the plan's estimate of 0.20 mV. The RESET term is the largest
 reset_residue_mv of the 10 samples (VOUT - VCAL at the end of a RESET less
@@ -973,40 +1055,42 @@ figures.
      - RESET residue, at VOUT / at the input (mV)
      - Sum (mV)
    * - tt
-     - 8.20
-     - 13.9
-     - 1.60
-     - 0.35
-     - 0.55
-     - 0.07
-     - 0.55 / 0.04
-     - 1.29
-   * - ss_cold
-     - 6.35
-     - 11.0
-     - 1.27
-     - 0.35
-     - 0.42
+     - 8.34
+     - 14.1
+     - 1.09
+     - 0.23
+     - 0.56
      - 0.09
-     - 0.98 / 0.09
-     - 1.22
+     - 0.47 / 0.03
+     - 1.20
+   * - ss_cold
+     - 6.69
+     - 11.5
+     - 1.07
+     - 0.28
+     - 0.42
+     - 0.10
+     - 1.11 / 0.10
+     - 1.18
    * - ff_hot
-     - 10.73
-     - 17.9
-     - 2.33
-     - 0.39
-     - 0.68
+     - 10.61
+     - 17.7
+     - 1.14
+     - 0.19
+     - 0.70
      - 0.05
-     - 0.58 / 0.03
-     - 1.43
+     - 0.44 / 0.02
+     - 1.25
 
 The sum stays under the 1.5 mV limit at every corner, so INTEGRATE keeps 3
 cycles; a fourth cycle would add 0.6 us to a wake-up of 3.93 us. The DAC's
 60-unit diode (section 12) raised every half LSB by 13%, 0.08 mV at ff_hot,
 where the sum was 1.47 mV with the 68-unit diode and the plan's input-level
 estimate. With that estimate in place of the measured spread the ff_hot sum
-would now be 1.58 mV. The pre-gain is lower than the plan's 21 at every
-corner, and the latch's share is about twice the plan's 0.21 mV. The DNL term
+would now be 1.40 mV. The pre-gain is lower than the plan's 21 at every
+corner. The latch's share was about twice the plan's 0.21 mV with the
+schematic comparator (sigma 1.60, 1.27 and 2.33 mV, sums of 1.29, 1.22 and
+1.43 mV); the drawn comparator's lower sigma brings it to 0.19 to 0.28 mV. The DNL term
 assumes units matched to 1%; the drawn units match to about 3% (R21), which
 the yield run draws.
 
@@ -1015,7 +1099,8 @@ excursion of about 76 mV and a time constant near 25 ns. The offset bench at
 ss_cold without mismatch shows the largest excursion, 124.9 mV at the end of
 bit 4's INTEGRATE, leaving 0.68 mV at the end of the next RESET, about 0.5%
 (a time constant near 19 ns), and over the 10 samples the largest residue is
-0.98 mV, 0.09 mV at the input. The residue at the input is the previous
+0.98 mV, 0.09 mV at the input (1.11 mV, 0.10 mV, with every block
+extracted). The residue at the input is the previous
 trial's own offset times that fraction, whatever the pre-gain.
 
 The residual offset and the trim yield before and after the diode change are
@@ -1221,14 +1306,151 @@ The cost is the LSB, 13% larger at every corner, whose half at ff_hot
 (0.68 mV) enters the residual budget of section 9; the residual offset
 before and after is given there.
 
-13. Runs not done yet
+13. Reference, switches and comparator drawn
+============================================
+
+The reference, the four switches and the comparator were resized for
+enclosed gates from the ring table (section 2) and drawn, one layout file
+each (layout/ossad_bias.py, ossad_calsw.py and ossad_latch.py). LVS matches
+on the five cells and DRC is clean but for poly.11 (``signoff run
+signoff/ossad_core.toml`` of the CI run in the README). The figures before
+are the sources before this change, where these blocks were schematics with
+rectangular NMOS and estimated wire loads; those after are the extracted
+cells. Each block's own rows are in signoff/ossad_core.toml and were run on
+the extracted cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Runs
+   * - Reference start-up to 5% of its final currents (us, tt / ss_cold /
+       ff_hot)
+     - 0.19 / 0.26 / 0.15 in the whole circuit
+     - 0.43 / 0.59 / 0.32 alone; 0.42 / 0.59 / 0.32 in the whole circuit
+     - Before: bias_startup row of the CI run of 2026-12-24 03:30 UTC.
+       After: bias_start row of signoff/ossad_core.toml and bias_startup row
+       of signoff/ossad.toml, CI run in the README.
+   * - Reference current into the op-amp's IOPA (uA, tt / ss_cold / ff_hot)
+     - 10.37 at tt (headroom bench, schematic, ``make review`` before this
+       change)
+     - 10.63 / 7.30 / 14.91 (bench of the reference alone, extracted)
+     - benches/bias.sp, ``signoff sim signoff/ossad_core.toml bias
+       --corner C``; the extracted cell is within 0.5% of its schematic.
+   * - S1 and S3 on-resistance (ohm, VIN 0.2 / 0.4 / 0.6 V)
+     - at 0.6 V only: 313 tt, 698 ss_cold, 277 ff_hot (one W 5 rectangle,
+       schematic)
+     - tt 134 / 168 / 248, ss_cold 146 / 223 / 636, ff_hot 124 / 143 / 177
+     - benches/calsw.sp. Before: ``signoff sim signoff/ossad_core.toml calsw
+       --schematic`` on the old schematic. After: switch_on_resistance row.
+   * - Comparator offset, worst of 10 samples (mV, tt / ss_cold / ff_hot)
+     - 1.50 / 1.90 / 2.90
+     - 1.70 / 2.10 / 2.10
+     - benches/latch.sp with 10 samples. Before: ``signoff sim
+       signoff/ossad_core.toml latch --schematic --samples 10`` on the sources
+       before this change. After: latch_offset row.
+   * - Comparator decision time (ns, tt / ss_cold / ff_hot, slowest sample)
+     - 1.7 / 5.9 / 1.0
+     - 4.6 / 14.1 / 2.9
+     - The same runs; the budget is the 50 ns from strobe to register
+       (OSSAD architecture, section 3).
+   * - Comparator kick on its input through 700 ohm and 2 pF (mV, tt /
+       ss_cold / ff_hot, largest)
+     - 0.22 / 0.07 / 0.41
+     - 1.10 / 0.42 / 2.01
+     - The same runs.
+   * - Areas (um2): reference, switches, comparator
+     - about 930, 100 and 2,850 (estimates)
+     - 2,589, 85 and 5,568 (drawn)
+     - area figures of signoff/ossad_core.toml.
+
+The whole circuit with every analog block extracted, against the CI run
+before this change (2026-12-24, 03:30 UTC), is below; the figures after are
+from the CI run in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - settle (ns, least / typical / greatest)
+     - 84.4 / 115.0 / 160.3
+     - 84.5 / 114.5 / 160.5
+   * - wake (us, greatest)
+     - 3.93
+     - 3.93
+   * - residual_offset (mV, greatest of 30 samples)
+     - 0.917
+     - 0.679
+   * - residual_offset_tid (mV, greatest of 10 samples at tt)
+     - 0.673
+     - 0.613
+   * - function (mV, greatest)
+     - 0.455
+     - 0.468
+   * - phase_margin (deg, least)
+     - 64.7
+     - 65.1
+   * - bias_startup (us, greatest)
+     - 0.26
+     - 0.59
+   * - active_current (uA)
+     - 250.3
+     - 255.3
+   * - powerdown_current (uA)
+     - 0.018
+     - 0.022
+   * - noise_200 (uV rms, greatest)
+     - 312
+     - 193
+
+Every row is met. Settling, wake and function moved by 3% or less, the
+residual offset fell and the noise fell by 38%. The reference's start-up is
+slower, because its op-amp branch is filtered for noise (failure 33), and
+stays under 0.6 us, well inside the 0.95 us that WAKE of 11 cycles assumes,
+at every corner and crossing (R34); the wake row did not move. The active
+current rose by 5 uA with the reference's new sink branch, and the
+power-down current by 4 nA at ff_hot; the cause of the latter was not
+traced. Both are far inside their limits. The on-resistance of S1
+and S3 fell at every corner, because each now holds four rings of Magic's
+W 1.72 um (6.9 um in all) in place of 5 um; their gate area, and with it the
+channel charge, grew from 0.75 to 1.03 um2 each. S1 and S3 are equal and
+drawn in matched rows, so their charge cancels across INP and INN to first
+order; no bench measures the channel charge alone, and the whole circuit's
+residual offset is the figure that carries it. The comparator's worst offset
+over 10 samples rose by 0.2 mV at tt and ss_cold and fell by 0.8 mV at
+ff_hot, where the cross-coupled NMOS ring was chosen for it (failure 37);
+over the 30 samples of ``make review`` its sigma fell from 1.60, 1.27 and
+2.33 mV to 1.09, 1.07 and 1.14 mV (R17), which the residual budget takes
+(section 9). Its drawn wiring slowed its decisions
+about twofold and raised its kick on the input fourfold: the extracted cell
+couples INP to DA by 4.8 fF and INN to DB by 5.2 fF, and the StrongARM's
+swing on DA and DB reaches the inputs through them. The bench's offset
+includes the kick, since its inputs sit behind the same 700 ohm and 2 pF,
+and the next RESET clears what is left of it (R33). The slowest decision,
+14.1 ns at ss_cold, is within the 50 ns budget. The comparator is larger than estimated,
+mostly from its 2 x 128 um poly loads and the eight 16/2 um preamp units; it
+was drawn for matching, not area.
+
+Magic's W of a ring is above the field solution's (section 2), by 92% for
+the reference's L 2 rings. With every reference NMOS at its field-solution W
+the bench of the reference alone gave 12.68 uA into IOPA at tt, 20% above
+the extracted cell's, because the beta multiplier's current goes as the
+inverse of its NMOS's W/L. The whole circuit's rows were not run with that
+current; it is an uncertainty of the drawn reference on silicon.
+
+14. Runs not done yet
 =====================
 
 The published enclosed-gate model was not read (R19). Antenna and density
-rules were not run on the drawn cells, which signoff notes. The noise_200
-stretch row is missed (section 7) and no design change was tried for it. The
-reference, switches and latch are still schematics, so the crossings and the
-sign-off run carry their estimated wire loads only.
+rules were not run on the drawn cells, which signoff notes. The switches'
+channel charge was not measured alone (section 13). ``make yield`` was not
+run again with the drawn blocks: doc/yield.rst draws the latch offset from
+the schematic comparator's sigma (2.33 mV at ff_hot, against 1.14 mV drawn)
+and its model fit predates the redrawn reference.
 The trim reach over mismatch was run at ss_cold only, not at the crossings,
 and the transistor residual offset of each corner before the diode change
 was not kept (section 9). The pixel source sweep (datasheet, operating

@@ -60,39 +60,42 @@ gives the least, typical and greatest figure of every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| settle | step.settle_ns | at most 300 ns | 160.3 ns | ss_cold | extracted core |
+| settle | step.settle_ns | at most 300 ns | 160.5 ns | ss_cold | extracted core |
 | wake | wake.wake_us | at most 5 us | 3.93 us | tt | extracted core |
-| residual_offset | offset.residual_mv | at most 1.5 mV | 0.92 mV | ff_hot sample 9 | extracted core |
-| phase_margin | loop.pm_deg | at least 55 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
+| residual_offset | offset.residual_mv | at most 1.5 mV | 0.68 mV | ff_hot sample 2 | extracted core |
+| phase_margin | loop.pm_deg | at least 55 deg | 65.1 deg | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain | loop.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
-| active_current | supply.active_ua | at most 400 uA | 250.3 uA | tt | extracted core, logic as kit-cell transistors |
-| powerdown_current | powerdown.pd_ua | at most 1 uA | 0.018 uA | ff_hot | extracted core |
-| function_tt | wake.error_mv | at most 1.9 mV | 0.40 mV | tt | extracted core |
-| function | wake.error_mv | at most 1.9 mV | 0.46 mV | ff_hot | extracted core |
-| bias_startup | startup.start_us | at most 1 us | 0.26 us | ss_cold | extracted core |
-| model_agreement | model.settle_error_pct | at most 20% | 8.5% | ss_cold | model against extracted core |
-| model_phase_margin (own) | model_loop.pm_model_deg | at least 55 deg | 65.5 deg | ff_hot | model fitted to the extracted core |
+| active_current | supply.active_ua | at most 400 uA | 255.3 uA | tt | extracted core, logic as kit-cell transistors |
+| powerdown_current | powerdown.pd_ua | at most 1 uA | 0.022 uA | ff_hot | extracted core |
+| function_tt | wake.error_mv | at most 1.9 mV | 0.41 mV | tt | extracted core |
+| function | wake.error_mv | at most 1.9 mV | 0.47 mV | ff_hot | extracted core |
+| bias_startup | startup.start_us | at most 1 us | 0.59 us | ss_cold | extracted core |
+| model_agreement | model.settle_error_pct | at most 20% | 5.2% | ss_cold | model against extracted core |
+| model_phase_margin (own) | model_loop.pm_model_deg | at least 55 deg | 65.9 deg | ff_hot | model fitted to the extracted core |
 | logic_bench | logic.failures | at most 0 | 0 | tt | model, logic in Icarus |
 | logic_reset | logic.unknowns | at most 0 | 0 | tt | logic in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 7.73 ns | slow corner | routed logic |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.154 ns | fast corner | routed logic |
 | flow_violations | flow.violations | at most 0 | 0 | | routed logic |
-| opamp_gain | opamp.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted op-amp |
-| trim_span | span.span_mv | at least 20 mV | 22.8 mV | ss_cold | extracted DAC |
-| pretrim_offset (stretch) | offset.pretrim_mv | none | -1.64 to +0.59 mV | all corners | extracted core |
-| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.67 mV | tt sample 7 | extracted core |
-| settle_200 (stretch) | step.settle_ns | at most 200 ns | 160.3 ns | ss_cold | extracted core |
-| phase_margin_60 (stretch, own) | loop.pm_deg | at least 60 deg | 64.5 deg | ff_hot, 0.6 V | extracted core, double injection |
-| gain_margin_10 (stretch, own) | loop.gm_db | at least 10 dB | 11.4 dB | ff_hot, 0.6 V | extracted core, double injection |
+| opamp_gain | opamp.gain_db | at least 66 dB | 70.5 dB | ff_hot, 0.2 V | extracted op-amp |
+| trim_span | span.span_mv | at least 20 mV | 22.9 mV | ss_cold | extracted DAC |
+| bias_start (own) | bias.start_us | at most 1 us | 0.59 us | ss_cold | extracted reference alone |
+| switch_on_resistance (own) | calsw.ron_ohm | at most 1 kohm | 636 ohm | ss_cold, 0.6 V | extracted switches alone |
+| latch_offset (own) | latch.offset_abs_mv | at most 4.5 mV | 2.10 mV | ff_hot sample 1 | extracted comparator alone, 10 samples a corner |
+| pretrim_offset (stretch) | offset.pretrim_mv | none | -1.35 to +0.86 mV | all corners | extracted core |
+| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.61 mV | tt sample 10 | extracted core |
+| settle_200 (stretch) | step.settle_ns | at most 200 ns | 160.5 ns | ss_cold | extracted core |
+| phase_margin_60 (stretch, own) | loop.pm_deg | at least 60 deg | 65.1 deg | ff_hot, 0.6 V | extracted core, double injection |
+| gain_margin_10 (stretch, own) | loop.gm_db | at least 10 dB | 11.6 dB | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain_69 (stretch, own) | loop.gain_db | at least 69 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
-| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 312 uV, missed | ff_hot | extracted core, .noise in TRACK |
+| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 193 uV | ff_hot | extracted core, .noise in TRACK |
 
 The DAC carries a deliberate pedestal of eight units on LD2, which puts zero
 net trim at code 35.5, 4 LSB off the DAC's MSB transition, so the typical
 part trims away from that step. trim_span is the smaller reach each side of
 zero net trim, and the offset before trim is the op-amp's own at zero net
 trim; its systematic part is under 0.25 mV. The offset bench prints the
-pedestal's share of the offset at the WAKE code beside it (3.2 to 5.7 mV).
+pedestal's share of the offset at the WAKE code beside it (3.0 to 6.0 mV).
 
 The loop is measured by double injection at the break between OUT and S3,
 and the design holds 60 degrees of phase margin and 10 dB of gain margin at
@@ -115,8 +118,8 @@ The planted faults and the rows that catch them are listed below.
 |---|---|---|
 | tests/faults/dac_polarity.patch | steering gate drives swapped, schematic and layout alike | function_tt |
 | tests/faults/pair_finger_swap.patch | two units of the input pair with their gates swapped in the layout | lvs (ossad_core) |
-| tests/faults/sar_inverted.patch | the SAR decision inverted in the RTL | logic_bench (201 failed checks) |
-| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_phase_margin, the fitted model loop's phase margin (32.0 deg at ff_hot) |
+| tests/faults/sar_inverted.patch | the SAR decision inverted in the RTL | logic_bench (193 failed checks) |
+| tests/faults/miller_half.patch | the Miller capacitor drawn at half its value, schematic and layout alike | model_phase_margin, the fitted model loop's phase margin (32.7 deg at ff_hot) |
 
 The drawn cells are shown below, made by `make pictures` from the GDS that
 `make layout` writes (doc/CELL.png are committed outputs of that target).
@@ -222,19 +225,26 @@ clone with ../shared beside it and an empty HOME (8 cores):
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| `signoff run signoff/ossad.toml`, whole | not measured apart | 32.2 min for its spec (1,712 s) and faults (221 s) checks |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 0.7 min for its checks (44 s) |
-| .ci/run, all of it | 222 min | 33.8 min |
+| `signoff run signoff/ossad.toml`, whole | not measured apart | OSSAD_WALL |
+| `signoff run signoff/ossad_core.toml`, whole | not measured apart | CORE_WALL |
+| .ci/run, all of it | CI_CPU | CI_WALL |
 
-That run (2026-12-24, ending 03:28 UTC) ended SIGNOFF PASS for
-signoff/ossad.toml, with the lock check passed and 3 of 3 faults caught, and
-SIGNOFF OPEN for signoff/ossad_core.toml, with only poly.11 open, and printed
-the pending list. Its run folders made the datasheet's tables and plots. CI
-is still over its 30-minute aim. The supply bench no longer sets its length:
-it runs 4.36 us in place of 5.6 us, with KLU, device bypass and steps of up to
-10 ns between clock edges, and averages each window over whole clock cycles,
-which took 246 s of CPU at tt against 639 s, with 248.85 uA against the long
-run's 248.86 uA on the same design. The three longest benches of the spec
-check are now the offset bench (30 mismatch runs of about 4 to 5 minutes
-each), the tid bench (10 runs of the same length) and the model bench (3 runs
-of about 6 minutes). In that run the supply bench took about 4.3 minutes.
+That run (CI_STAMP) ended SIGNOFF PASS for signoff/ossad.toml, with the lock
+check passed and 3 of 3 faults caught, and SIGNOFF OPEN for
+signoff/ossad_core.toml, with LVS matched on the five cells, the finger-swap
+fault caught and only poly.11 open, and printed the pending list. Its run
+folders made the datasheet's tables and plots. CI is within its 30-minute
+aim. With every analog block extracted, the whole-circuit transients still
+cost the most. Each ngspice run takes one core; the times below are from
+each run folder's first and last file in that run.
+
+| Bench | Runs | Each (min) | All (core-minutes) |
+|---|---|---|---|
+BENCH_ROWS
+
+The offset runs took about 4 to 5 minutes each in the run before the blocks
+were drawn (2026-12-24, ending 03:28 UTC), with steps of up to 10 ns between
+clock edges; with 5 ns steps (offset, wake and tid benches) they are shorter
+although every block is now extracted. The comparator's 30 runs are the
+longest part of signoff/ossad_core.toml; its schematic's run time was not
+measured, so what its extraction adds is not known.
