@@ -1366,6 +1366,15 @@ the extracted cell alone.
      - 2,589, 85 and 5,568 (drawn)
      - area figures of signoff/ossad_core.toml.
 
+The latch bench's offset is the mean of the differential input at the last
+strobe before Q flips on an upward and a downward ramp. As a circuit of known
+answer, the extracted tt deck of one mismatch sample was copied and run by
+plain ngspice with and without a 2.000 mV source in series with the
+comparator's INP pin: the bench read 0.10 and 2.10 mV, the inserted offset
+exactly, within its 0.2 mV ramp step. (signoff's run of that sample read
+-1.30 mV; the hand-run copy's mismatch draw differs from it for a reason
+that was not traced, which does not touch the difference.)
+
 The whole circuit with every analog block extracted, against the CI run
 before this change (2026-12-24, 03:30 UTC), is below; the figures after are
 from the CI run in the README.

@@ -225,11 +225,11 @@ clone with ../shared beside it and an empty HOME (8 cores):
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| `signoff run signoff/ossad.toml`, whole | not measured apart | OSSAD_WALL |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | CORE_WALL |
-| .ci/run, all of it | CI_CPU | CI_WALL |
+| `signoff run signoff/ossad.toml`, whole | not measured apart | 18.4 min for its spec (1,014 s) and faults (89 s) checks |
+| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 2.6 min for its checks (156 s) |
+| .ci/run, all of it | 150 min | 21.5 min |
 
-That run (CI_STAMP) ended SIGNOFF PASS for signoff/ossad.toml, with the lock
+That run (2026-12-24, ending 07:56 UTC) ended SIGNOFF PASS for signoff/ossad.toml, with the lock
 check passed and 3 of 3 faults caught, and SIGNOFF OPEN for
 signoff/ossad_core.toml, with LVS matched on the five cells, the finger-swap
 fault caught and only poly.11 open, and printed the pending list. Its run
@@ -240,7 +240,17 @@ each run folder's first and last file in that run.
 
 | Bench | Runs | Each (min) | All (core-minutes) |
 |---|---|---|---|
-BENCH_ROWS
+| offset (ossad) | 30 | 1.7 to 2.8 | 68.1 |
+| tid (ossad) | 10 | 1.8 to 2.6 | 22.7 |
+| latch (ossad_core) | 30 | 0.5 to 0.6 | 16.8 |
+| model (ossad) | 3 | 4.7 to 4.9 | 14.4 |
+| step (ossad) | 3 | 2.2 to 2.4 | 7.0 |
+| wake (ossad) | 3 | 1.9 to 2.0 | 5.8 |
+| supply (ossad) | 1 | 3.8 | 3.8 |
+| powerdown (ossad) | 1 | 2.3 | 2.3 |
+| flow (ossad) | 1 | 1.4 | 1.4 |
+| startup (ossad) | 3 | 0.4 to 0.5 | 1.3 |
+| loop (ossad) | 9 | 0.1 to 0.2 | 0.9 |
 
 The offset runs took about 4 to 5 minutes each in the run before the blocks
 were drawn (2026-12-24, ending 03:28 UTC), with steps of up to 10 ns between
