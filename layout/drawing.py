@@ -1,6 +1,8 @@
 # ==============================================================================
 # drawing.py : SKY130 layers and drawing primitives
 # ==============================================================================
+import os
+
 import klayout.db as db
 
 DBU = 0.001
@@ -46,3 +48,18 @@ def label(cell, metal, text, x, y):
     """Port label on a metal, at a point that lies on that metal."""
     layout = cell.layout()
     cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+def write_cell(draw, name, path):
+    """Draw one cell into a new layout, write it to path and print its size."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = draw(layout)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{name}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
+    return cell

@@ -1,12 +1,11 @@
 # ==============================================================================
 # ossad_bias.py : beta-multiplier reference with start-up and sinks
 # ==============================================================================
-import os
 import sys
 
 import klayout.db as db
 
-from drawing import label, rect
+from drawing import label, rect, write_cell
 from enclosed import (COLUMN_GAP, GATE_DROP, GUARD, MARGIN, ROW_GAP, SIDE, enclosed_nmos,
                       guard_ring, ring_size, snap)
 from pmos import (STRAP, STRAP_GAP, TAP, bus, mim_cap, pmos_row, poly_resistor, riser, strip_nets,
@@ -565,14 +564,7 @@ def bias_cell(layout):
 
 
 def main(path="build/gds/ossad_bias.gds"):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = bias_cell(layout)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"ossad_bias: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
-
+    write_cell(bias_cell, "ossad_bias", path)
 
 if __name__ == "__main__":
     main(*sys.argv[1:])

@@ -1,12 +1,10 @@
 # ==============================================================================
 # ossad_calsw.py : input and calibration switch cell
 # ==============================================================================
-import os
 import sys
 
-import klayout.db as db
 
-from drawing import label, rect
+from drawing import label, rect, write_cell
 from enclosed import (COLUMN_GAP, GATE_DROP, GUARD, MARGIN, ROW_GAP, enclosed_nmos, guard_ring,
                       ring_size, strap, via1, via2, vssa_exit)
 
@@ -139,14 +137,7 @@ def calsw_cell(layout):
 
 
 def main(path="build/gds/ossad_calsw.gds"):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = calsw_cell(layout)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"ossad_calsw: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
-
+    write_cell(calsw_cell, "ossad_calsw", path)
 
 if __name__ == "__main__":
     main(*sys.argv[1:])

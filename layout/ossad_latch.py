@@ -3,9 +3,8 @@
 # ==============================================================================
 import sys
 
-import klayout.db as db
 
-from drawing import label, rect
+from drawing import label, rect, write_cell
 from enclosed import enclosed_nmos, guard_ring, snap
 from pmos import PITCH, TAP, WIRE, pmos_row, poly_resistor, tap_ring, tap_strip, via
 
@@ -607,13 +606,7 @@ def latch_cell(layout):
 
 
 def main(path="build/gds/ossad_latch.gds"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = latch_cell(layout)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"ossad_latch: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
-
+    write_cell(latch_cell, "ossad_latch", path)
 
 if __name__ == "__main__":
     main(*sys.argv[1:])

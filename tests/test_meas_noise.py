@@ -34,12 +34,18 @@ def test_refuses_unreadable_density(density):
         noise_bands(np.arange(len(density)) + 1.0, density)
 
 
-def test_command_line(tmp_path):
+def run_noise_post(folder, density):
+    """The noise post on a flat output density and the device summary DEVICES."""
     hz = np.linspace(10, 1e8, 1001)
-    write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 10e-9)})
-    (tmp_path / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6))
-    result = run_post(tmp_path, "noise")
+    write_table(folder / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, density)})
+    (folder / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6))
+    result = run_post(folder, "noise")
     assert result.returncode == 0, result.stderr
+    return result
+
+
+def test_command_line(tmp_path):
+    result = run_noise_post(tmp_path, 10e-9)
     assert printed(result.stdout)["noise_uv"] == pytest.approx(100, rel=1e-3)
 
 
@@ -100,11 +106,7 @@ def test_refuses_a_summary_without_devices():
 
 
 def test_command_line_shares(tmp_path):
-    hz = np.linspace(10, 1e8, 1001)
-    write_table(tmp_path / "noise.dat", {"frequency": hz, "onoise": np.full_like(hz, 5e-9)})
-    (tmp_path / "noise_summary.txt").write_text(summary_lines(DEVICES, 50e-6))
-    result = run_post(tmp_path, "noise")
-    assert result.returncode == 0, result.stderr
+    result = run_noise_post(tmp_path, 5e-9)
     figures = printed(result.stdout)
     assert figures["bias_pct"] == pytest.approx(36.0, rel=1e-4)
     assert figures["opamp_pct"] == pytest.approx(64.0, rel=1e-4)
