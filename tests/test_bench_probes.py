@@ -3,6 +3,7 @@
 # ==============================================================================
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,8 @@ import pytest
 from ossad_meas.tid import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ["ossad_opamp", "ossad_trimdac", "ossad_latch"]
+# The drawn cells, as the core configuration lists them
+DRAWN = tomllib.loads((ROOT / "signoff" / "ossad_core.toml").read_text())["library"]["cells"]
 SCHEMATIC_ONLY = {"headroom"}       # run with --schematic by make review
 BENCHES = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
 

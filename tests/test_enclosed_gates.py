@@ -2,14 +2,16 @@
 # test_enclosed_gates.py : every drawn NMOS is an enclosed gate in a p+ ring
 # ==============================================================================
 import shutil
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# The drawn cells, as the core configuration lists them
 DRAWN = [ROOT / "build" / "gds" / f"{cell}.gds"
-         for cell in ("ossad_opamp", "ossad_trimdac", "ossad_bias", "ossad_calsw", "ossad_latch")]
+         for cell in tomllib.loads((ROOT / "signoff" / "ossad_core.toml").read_text())["library"]["cells"]]
 
 DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
 NWELL, NSDM, PSDM = (64, 20), (93, 44), (94, 20)
