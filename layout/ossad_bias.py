@@ -9,7 +9,7 @@ from drawing import label, rect, write_cell
 from enclosed import (COLUMN_GAP, GATE_DROP, GUARD, MARGIN, ROW_GAP, SIDE, enclosed_nmos,
                       guard_ring, ring_size, snap)
 from pmos import (STRAP, STRAP_GAP, TAP, bus, mim_cap, pmos_row, poly_resistor, riser, strip_nets,
-                  tap_ring, via)
+                  stack, tap_ring, via)
 
 # ------------------------------------------------------------------------------
 # Device plan
@@ -78,15 +78,6 @@ CAPM_KEEP   = 1.2             # other met3 to the CF bottom plate (capm.2b)
 # ==============================================================================
 # Wiring helpers
 # ==============================================================================
-METALS = ["met1", "met2", "met3", "met4"]
-CUTS   = {"met1": "via", "met2": "via2", "met3": "via3"}
-
-
-def stack(cell, x, y, lower, upper):
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        via(cell, CUTS[metal], x, y)
-
-
 def track_via(cell, x, y):
     """Via2 onto a met3 track, its met3 pad no wider than the track so that neighbouring
     vias on one track leave no notch."""

@@ -11,7 +11,7 @@ from drawing import LABELS, label, rect
 from enclosed import (GUARD, cs_stage, enable_switches, gate_rail, latchup_strips,
                       nmos_array, ring_size, snap, strap, via1, via2)
 from pmos import (GATE_DROP, MARGIN, OUTSIDE, PITCH, STRAP, STRAP_GAP, TAP, bus,
-                  pmos_row, riser, strip_nets, tap_ring, tap_strip, to_um, via)
+                  pmos_row, riser, stack, strip_nets, tap_ring, tap_strip, to_um, via)
 from trimdac import dac_map, dac_placement, trimdac
 
 # ------------------------------------------------------------------------------
@@ -294,16 +294,6 @@ def load_pair(cell, x, y, rings_each, inner, length, pattern=LOAD_PATTERN):
 # ==============================================================================
 # Wiring helpers
 # ==============================================================================
-METALS = ["met1", "met2", "met3", "met4"]
-CUTS   = {"met1": "via", "met2": "via2", "met3": "via3"}
-
-
-def opamp_stack(cell, x, y, lower, upper):
-    """Stacked vias at one point from metal lower up to metal upper."""
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        via(cell, CUTS[metal], x, y)
-
-
 def opamp_wire(cell, metal, points, width=0.5):
     """Manhattan wire through the points, square ends reaching half a width past each."""
     half = width / 2
@@ -353,8 +343,8 @@ def opamp_cell(layout):
     ld_tops = {"LD2": (ld2_x, channel[1]), "LD1": (ld1_x, channel[2])}
     for net, (x, y_top) in ld_tops.items():
         y_strap = load["exits"][net][2]
-        opamp_stack(cell, x, y_top, "met2", "met4")
-        opamp_stack(cell, x, y_strap, "met3", "met4")
+        stack(cell, x, y_top, "met2", "met4")
+        stack(cell, x, y_strap, "met3", "met4")
         opamp_wire(cell, "met4", [(x, y_top), (x, y_strap)])
 
     # LD1 on to the CS gate spine, up above the CS stage and east to the enable switch and Rz
@@ -366,7 +356,7 @@ def opamp_cell(layout):
     via(cell, "via2", cs_spine, LD1_Y)
     rz_x = (rz["r0"][0] + rz["r0"][2]) / 2
     opamp_wire(cell, "met3", [(cs_spine, LD1_Y), (rz_x, LD1_Y)], 0.4)
-    opamp_stack(cell, rz_x, LD1_Y, "met1", "met3")
+    stack(cell, rz_x, LD1_Y, "met1", "met3")
     xmnen_x = enable["xs"][2]
     drain = enable["rings"][0, 2]["drain_met2"]
     rect(cell, "met2", drain[0], LD1_Y - 0.185, drain[2], enable["ys"][0])
@@ -379,9 +369,9 @@ def opamp_cell(layout):
     cct_low = cc["bottom"][3] + 1.6
     plate_y = cc["top"][3] - 0.5
     assert cct_x + 0.55 < MIRROR_X - 1.25
-    opamp_stack(cell, rz_x, cct_y, "met1", "met3")
+    stack(cell, rz_x, cct_y, "met1", "met3")
     opamp_wire(cell, "met3", [(rz_x, cct_y), (cct_x, cct_y), (cct_x, cct_low)])
-    opamp_stack(cell, cct_x, cct_low, "met3", "met4")
+    stack(cell, cct_x, cct_low, "met3", "met4")
     opamp_wire(cell, "met4", [(cct_x, cct_low), (cct_x, plate_y), (CC_AT[0] + 1.5, plate_y)])
 
     # OUT: CS bottom strap east into the Cc bottom plate, XM7 drains down into it
@@ -398,8 +388,8 @@ def opamp_cell(layout):
     tail_bus = mirrors["ports"]["TAIL"]
     tail_from = (pair_right - 2.0, channel[0])
     tail_to = (mirrors["left"] + 1.0, (tail_bus[1] + tail_bus[3]) / 2)
-    opamp_stack(cell, *tail_from, "met2", "met4")
-    opamp_stack(cell, *tail_to, "met2", "met4")
+    stack(cell, *tail_from, "met2", "met4")
+    stack(cell, *tail_to, "met2", "met4")
     opamp_wire(cell, "met4", [tail_from, (tail_to[0], tail_from[1]), tail_to])
 
     # EN and ENB: up from the enable switches, east over the mirrors on met4 and down to their
@@ -414,8 +404,8 @@ def opamp_cell(layout):
     for (x_end, y_end), bus_box, lower, y_run, x_drop in routes:
         assert bus_box[0] + 0.2 < x_drop < bus_box[2] - 0.2
         y_bus = (bus_box[1] + bus_box[3]) / 2
-        opamp_stack(cell, x_end, y_end, lower, "met4")
-        opamp_stack(cell, x_drop, y_bus, "met2", "met4")
+        stack(cell, x_end, y_end, lower, "met4")
+        stack(cell, x_drop, y_bus, "met2", "met4")
         opamp_wire(cell, "met4", [(x_end, y_end), (x_end, y_run), (x_drop, y_run), (x_drop, y_bus)])
 
     # VDDA: top tap rails of the two wells

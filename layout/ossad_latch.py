@@ -6,7 +6,7 @@ import sys
 
 from drawing import label, rect, write_cell
 from enclosed import enclosed_nmos, guard_ring, snap
-from pmos import PITCH, TAP, WIRE, pmos_row, poly_resistor, tap_ring, tap_strip, via
+from pmos import PITCH, TAP, WIRE, pmos_row, poly_resistor, stack, tap_ring, tap_strip, via
 
 # ------------------------------------------------------------------------------
 # Device plan
@@ -279,13 +279,6 @@ class Router:
 
 # CKB's two drops into the halves of the StrongARM's tail switch mirror each other
 MIRROR_OF = {**MIRROR, **{b: a for a, b in MIRROR.items()}, "CKB": "CKB"}
-METALS = ["met1", "met2", "met3", "met4"]
-CUTS   = {"met1": "via", "met2": "via2", "met3": "via3"}
-
-
-def stack(cell, x, y, lower, upper):
-    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
-        via(cell, CUTS[metal], x, y)
 
 
 # ==============================================================================

@@ -59,6 +59,16 @@ def via(cell, cut, x, y):
         rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
+METALS = ["met1", "met2", "met3", "met4"]
+CUTS   = {"met1": "via", "met2": "via2", "met3": "via3"}
+
+
+def stack(cell, x, y, lower, upper):
+    """Stacked vias at one point from metal lower up to metal upper."""
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        via(cell, CUTS[metal], x, y)
+
+
 def riser(cell, x, y_from, y_bus):
     """Met1 from a strip or pad to a met2 bus at y_bus, ending in a via."""
     end = y_bus + (0.16 if y_bus > y_from else -0.16)
