@@ -3,6 +3,8 @@ OSSAD signal switch on-resistance
 * calsw.sp : S1 and S3 on-resistance at one input level
 * ==============================================================================
 
+.include variant.inc
+
 VDDA   vdda 0 {vdd}
 VSRC   vin  0 {vin}
 VOUT   out  0 {vin}
@@ -11,7 +13,7 @@ VOUT   out  0 {vin}
 VREF   vcal 0 {vin}
 
 * S1 and S3 closed, S2 and S4 open
-XSW    vin vcal inp inn out vdda 0 vdda 0 0 ossad_calsw
+XSW    vdda 0 vin vcal inp inn out vdda 0 vdda 0 ossad_dut_calsw
 
 * ------------------------------------------------------------------------------
 * Test currents

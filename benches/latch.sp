@@ -3,6 +3,7 @@ OSSAD latch block bench
 * latch.sp : latch kickback, resolution, offset and supply current
 * ==============================================================================
 
+.include variant.inc
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .options reltol=1e-5 method=gear
@@ -10,7 +11,6 @@ OSSAD latch block bench
 * ------------------------------------------------------------------------------
 * Stimulus parameters
 * ------------------------------------------------------------------------------
-.param vcal    = 0.4
 .param ten     = 100n
 .param toff    = 1
 .param tstb    = 1u
@@ -59,7 +59,7 @@ xen      en_n   0 0 vddd vddd  en      sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdut     vdda 0 inp inn ibias strobe en q  ossad_latch
+xdut     vdda 0 inp inn ibias strobe en q  ossad_dut_latch
 xload    q      0 0 vddd vddd  q_n     sky130_fd_sc_hd__inv_1
 
 .control

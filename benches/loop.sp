@@ -8,7 +8,7 @@ OSSAD loop gain in TRACK by double injection, loop broken between OUT and S3
 * injection at the break and combined by Middlebrook's formula in
 * ossad_meas.loop; a third run drives VIN with the loop closed.
 
-.include spice/ossad_top.spice
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -19,7 +19,7 @@ VDDD   vddd 0 {vdd}
 VSRC   src  0 DC {vin} AC 0
 XRSRC  src  vin  0 sky130_fd_pr__res_high_po w=1 l=2
 XCSRC  vin  0    sky130_fd_pr__cap_mim_m3_1 w=30 l=50
-VREF   ref  0 0.4
+VREF   ref  0 {vcal}
 XRREF  ref  vcal 0 sky130_fd_pr__res_high_po w=1 l=2
 * off-chip decoupling of VCAL
 CREF   vcal 0 100n
@@ -27,8 +27,8 @@ CREF   vcal 0 100n
 * ------------------------------------------------------------------------------
 * Buffer held in TRACK at code 32, loop broken at FBIN
 * ------------------------------------------------------------------------------
-XTOP   vdda 0 vddd 0 vin vcal vout fbin
-+      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal vout fbin
++      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_dut
 
 * injection: VINJ's current runs from FBIN into the op-amp's output
 VINJ   fbin vout DC 0 AC 1
@@ -42,7 +42,7 @@ XCS    samp 0    sky130_fd_pr__cap_mim_m3_1 w=20 l=50
 
 .control
 set num_threads=1
-save vout fbin vin xtop.inp xtop.inn vinj#branch
+save vout fbin vin xdut.xtop.inp xdut.xtop.inn vinj#branch
 
 * voltage injection, current injection, closed loop
 ac dec 40 1 1e9
@@ -56,7 +56,7 @@ ac dec 40 1 1e9
 let tv = -ac1.vout / ac1.fbin
 let ti = ac2.vinj#branch / (1 - ac2.vinj#branch)
 let cl = ac3.vout / ac3.vin
-let fb = ac3.xtop.inn / ac3.xtop.inp
+let fb = ac3.xdut.xtop.inn / ac3.xdut.xtop.inp
 let tv_re = real(tv)
 let tv_im = imag(tv)
 let ti_re = real(ti)

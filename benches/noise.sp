@@ -7,7 +7,7 @@ OSSAD noise in TRACK at code 32
 * every device's integrated output noise in the noise2 plot, which the post
 * ranks by block.
 
-.include spice/ossad_top.spice
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -18,15 +18,15 @@ VDDD   vddd 0 {vdd}
 VSRC   src  0 {vin} AC 1
 XRSRC  src  vin  0 sky130_fd_pr__res_high_po w=1 l=2
 XCSRC  vin  0    sky130_fd_pr__cap_mim_m3_1 w=30 l=50
-VREF   ref  0 0.4
+VREF   ref  0 {vcal}
 XRREF  ref  vcal 0 sky130_fd_pr__res_high_po w=1 l=2
 CREF   vcal 0 100n
 
 * ------------------------------------------------------------------------------
 * Buffer held in TRACK at code 32, sampling load
 * ------------------------------------------------------------------------------
-XTOP   vdda 0 vddd 0 vin vcal vout vout
-+      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal vout vout
++      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_dut
 XRS    vout samp 0 sky130_fd_pr__res_high_po w=2 l=1.85
 XCS    samp 0    sky130_fd_pr__cap_mim_m3_1 w=20 l=50
 

@@ -2,17 +2,18 @@ OSSAD residual offset after trim across the input range
 * ==============================================================================
 * offset.sp : offset before and after trim, whole circuit
 * ==============================================================================
-* After READY, VIN steps through 0.4, 0.2 and 0.6 V. The offset before trim is
+* After READY, VIN steps through the middle, bottom and top of the range. The offset before trim is
 * the op-amp's own at zero net trim (code 35.5, the pedestal counted). WAKE
 * holds code 32 with the half cell on, 8 units below zero net trim, and the
 * cycle before the first INTEGRATE and the trimmed code at 0.4 V give the two
 * points that take that offset to zero net trim.
 
+.include variant.inc
 .include benches/whole_circuit.inc
 .include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
-VSRC   src  0 pwl(0 0.4 5.9u 0.4 5.902u 0.2 7.1u 0.2 7.102u 0.6)
+VSRC   src  0 pwl(0 {vmid} 5.9u {vmid} 5.902u {vlo} 7.1u {vlo} 7.102u {vhi})
 
 .option reltol=1e-5
 .control

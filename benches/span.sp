@@ -2,24 +2,21 @@ OSSAD trim reach about zero net trim
 * ==============================================================================
 * span.sp : input-referred trim reach each side of zero net trim
 * ==============================================================================
-* The buffer follows VIN = 0.4 V in TRACK; VOUT - VIN at each code is the
+* The buffer follows VIN at mid-range in TRACK; VOUT - VIN at each code is the
 * input-referred offset. Zero net trim is code 36 with the half cell on: 36
 * units on LD1 against 27 + 8 + 1 on LD2, the eight being the DAC's pedestal.
 * Codes 0 and 63 are taken with the half cell off, as the search leaves them.
 
-.include spice/ossad_top.spice
-.include spice/ossad_bias.spice
-.include spice/ossad_calsw.spice
-.include spice/ossad_latch.spice
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 VDDA   vdda 0 {vdd}
 VDDD   vddd 0 {vdd}
-VSRC   vin  0 0.4
-VREF   vcal 0 0.4
+VSRC   vin  0 {vmid}
+VREF   vcal 0 {vcal}
 
-XTOP   vdda 0 vddd 0 vin vcal out out
-+      vddd vddd 0 vddd 0 b5 b4 b3 b2 b1 b0 half 0 cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal out out
++      vddd vddd 0 vddd 0 b5 b4 b3 b2 b1 b0 half 0 cmp ossad_dut
 
 * code and half cell as one word, levels set in the control block
 VB5 b5 0 0

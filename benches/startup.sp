@@ -6,6 +6,7 @@ OSSAD bias start-up from the zero state
 * 0 V in 100 ns with EN tied high through its kit buffer. Zero-volt sources
 * in the bias lines read the sink currents.
 
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -23,11 +24,11 @@ XBIAS  vdda 0 en opa_s dac_s lat_s ossad_bias
 VMOPA  iopa opa_s 0
 VMDAC  idac dac_s 0
 VMLAT  ilat lat_s 0
-XAMP   vdda 0 vin out out ld1 ld2 iopa en ossad_opamp
+XOPAMP vdda 0 vin out out ld1 ld2 iopa en ossad_dut_opamp
 XDAC   vdda 0 idac vdda 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda 0 en ld1 ld2 ossad_trimdac
-XLAT   vdda 0 out vcal ilat 0 en q ossad_latch
-VIN    vin  0 0.4
-VCAL   vcal 0 0.4
+XLATCH vdda 0 out vcal ilat 0 en q ossad_dut_latch
+VIN    vin  0 {vmid}
+VCAL   vcal 0 {vcal}
 
 * Gear integration: trapezoidal ringing showed as a +-3% alternation in the
 * sink currents read through the zero-volt sources.
@@ -37,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vdda) v(en) v(idac) i(VMOPA) i(VMDAC) i(VMLAT) v(xamp.tail)
+save v(vdda) v(en) v(idac) i(VMOPA) i(VMDAC) i(VMLAT) v(xopamp.xamp.tail)
 
 * enable edge with the supply up
 tran 1n 4u
@@ -46,7 +47,7 @@ let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
 let s_ilat = i(VMLAT)
 let s_vdacgate = v(idac)
-let s_vtail = v(xamp.tail)
+let s_vtail = v(xopamp.xamp.tail)
 wrdata startup_en.dat en s_iopa s_idac s_ilat s_vdacgate s_vtail
 
 * supply ramp from 0 V with EN high
@@ -59,7 +60,7 @@ let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
 let s_ilat = i(VMLAT)
 let s_vdacgate = v(idac)
-let s_vtail = v(xamp.tail)
+let s_vtail = v(xopamp.xamp.tail)
 wrdata startup_ramp.dat vdda s_iopa s_idac s_ilat s_vdacgate s_vtail
 .endc
 .end

@@ -3,7 +3,7 @@ OSSAD step settling in TRACK at code 32
 * step.sp : 0.4 V step settling on the sampling capacitor
 * ==============================================================================
 
-.include spice/ossad_top.spice
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -15,10 +15,10 @@ VDDD   vddd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Pixel and reference
 * ------------------------------------------------------------------------------
-VSRC   src  0 pwl(0 0.2 1u 0.2 1.002u 0.6 4u 0.6 4.002u 0.2)
+VSRC   src  0 pwl(0 {vlo} 1u {vlo} 1.002u {vhi} 4u {vhi} 4.002u {vlo})
 XRSRC  src  vin  0 sky130_fd_pr__res_high_po w=1 l=2
 XCSRC  vin  0    sky130_fd_pr__cap_mim_m3_1 w=30 l=50
-VREF   ref  0 0.4
+VREF   ref  0 {vcal}
 XRREF  ref  vcal 0 sky130_fd_pr__res_high_po w=1 l=2
 * off-chip decoupling of VCAL
 CREF   vcal 0 100n
@@ -26,8 +26,8 @@ CREF   vcal 0 100n
 * ------------------------------------------------------------------------------
 * Buffer held in TRACK at code 32
 * ------------------------------------------------------------------------------
-XTOP   vdda 0 vddd 0 vin vcal vout vout
-+      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal vout vout
++      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_dut
 
 * ------------------------------------------------------------------------------
 * Sampling load

@@ -5,11 +5,12 @@ OSSAD active supply current, logic as kit-cell transistors
 * The logic is its synthesised sky130_fd_sc_hd netlist, simulated as
 * transistors, so the logic's own current counts.
 
+.include variant.inc
 .include benches/whole_circuit.inc
 .include build/rtl/ossad_cal.spice
 
 VENB   enb  0 pwl(0 {vdd} 20n {vdd} 22n 0)
-VSRC   src  0 0.6
+VSRC   src  0 {vhi}
 
 XCAL   vddd 0 clk en cmp bias_en trk cal fb zero b5 b4 b3 b2 b1 b0 half strobe
 +      ready trim5 trim4 trim3 trim2 trim1 trim0 ossad_cal

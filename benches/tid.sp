@@ -8,16 +8,17 @@ OSSAD residual offset with every NMOS threshold lowered 60 mV
 * draw. The start-up node SU is printed, because a lowered threshold could
 * leave XMS3, whose gate it is, pulling on the reference.
 
+.include variant.inc
 .include benches/whole_circuit.inc
 .include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
-VSRC   src  0 pwl(0 0.4 5.9u 0.4 5.902u 0.2 7.1u 0.2 7.102u 0.6)
+VSRC   src  0 pwl(0 {vmid} 5.9u {vmid} 5.902u {vlo} 7.1u {vlo} 7.102u {vhi})
 
 .option reltol=1e-5
 .control
 set num_threads=1
-save v(en) v(ready) v(src) v(samp) v(xtop.xbias.su)
+save v(en) v(ready) v(src) v(samp) v(xdut.xtop.xbias.su)
 * threshold shifts
 * Internal steps of at most 5 ns, as in offset.sp
 tran 0.5n 8.3u 0 5n
@@ -25,7 +26,7 @@ let vin      = v(src)
 let vsamp    = v(samp)
 let en       = v(en)
 let ready    = v(ready)
-meas tran startup_su avg v(xtop.xbias.su) from=6u to=8u
+meas tran startup_su avg v(xdut.xtop.xbias.su) from=6u to=8u
 let startup_su_mv = 1e3*startup_su
 print startup_su_mv
 set wr_singlescale

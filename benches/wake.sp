@@ -2,14 +2,16 @@ OSSAD wake-up, trim and pixel tracking
 * ==============================================================================
 * wake.sp : whole circuit with the calibration logic in d_cosim
 * ==============================================================================
-* VIN holds the pixel's reset level (0.6 V) from before EN rises, and steps to
-* its signal level (0.25 V) at 6 us, after READY.
+* VIN holds the pixel's reset level (the top of the range) from before EN
+* rises, and steps to its signal level (50 mV above the bottom) at 6 us, after
+* READY.
 
+.include variant.inc
 .include benches/whole_circuit.inc
 .include benches/logic_cosim.inc
 
 VENB   enb  0 pwl(0 {vdd} 0.52u {vdd} 0.522u 0)
-VSRC   src  0 pwl(0 0.6 6u 0.6 6.002u 0.25)
+VSRC   src  0 pwl(0 {vhi} 6u {vhi} 6.002u {vlo + 0.05})
 
 .option reltol=1e-5
 .control

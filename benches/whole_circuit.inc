@@ -1,11 +1,10 @@
 * ==============================================================================
 * whole_circuit.inc : supplies, sources, buffer and load
 * ==============================================================================
-* Decks that include this file drive VSRC (the pixel, node src) and VENB (the
-* enable, inverted by a kit cell into node en), and add the logic, either
-* logic_cosim.inc or the synthesised netlist.
+* Decks that include this file include variant.inc ahead of it, drive VSRC
+* (the pixel, node src) and VENB (the enable, inverted by a kit cell into node
+* en), and add the logic, either logic_cosim.inc or the synthesised netlist.
 
-.include spice/ossad_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -26,7 +25,7 @@ XIEN   enb  0 0 vddd vddd en  sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 XRSRC  src  vin  0 sky130_fd_pr__res_high_po w=1 l=2
 XCSRC  vin  0    sky130_fd_pr__cap_mim_m3_1 w=30 l=50
-VREF   ref  0 0.4
+VREF   ref  0 {vcal}
 XRREF  ref  vcal 0 sky130_fd_pr__res_high_po w=1 l=2
 * off-chip decoupling of VCAL
 CREF   vcal 0 100n
@@ -34,7 +33,7 @@ CREF   vcal 0 100n
 * ------------------------------------------------------------------------------
 * Buffer and sampling load
 * ------------------------------------------------------------------------------
-XTOP   vdda 0 vddd 0 vin vcal vout vout
-+      bias_en trk cal fb zero b5 b4 b3 b2 b1 b0 half strobe cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal vout vout
++      bias_en trk cal fb zero b5 b4 b3 b2 b1 b0 half strobe cmp ossad_dut
 XRS    vout samp 0 sky130_fd_pr__res_high_po w=2 l=1.85
 XCS    samp 0    sky130_fd_pr__cap_mim_m3_1 w=20 l=50

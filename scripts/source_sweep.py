@@ -41,6 +41,11 @@ def sweep_deck(text):
         raise SweepError(f"{STEP_DECK}: expected one XRSRC line with l=")
     text = pattern.sub(rf"\g<1>{{{PARAMETER}}}\g<3>", text)
 
+    # The copy lies outside benches/, so its variant.inc is named from the root.
+    if text.count(".include variant.inc\n") != 1:
+        raise SweepError(f"{STEP_DECK}: expected one '.include variant.inc' line")
+    text = text.replace(".include variant.inc\n", ".include benches/variant.inc\n")
+
     for anchor in (".control\n", "set num_threads=1\n"):
         if text.count(anchor) != 1:
             raise SweepError(f"{STEP_DECK}: expected one '{anchor.strip()}' line")

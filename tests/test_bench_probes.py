@@ -35,13 +35,28 @@ def probes(text):
     return [net.lower() for net in nets], [device.lower() for device in devices]
 
 
-def resolve(path, deck_instances, top_instances):
+def subcircuits():
+    """Instances of the base's top and of the wrappers in benches/variant.inc, by subcircuit."""
+    found, name = {}, None
+    for path in (ROOT / "spice" / "ossad_top.spice", ROOT / "benches" / "variant.inc"):
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name, body = words[1].lower(), []
+            elif words and words[0].lower() == ".ends":
+                found[name], name = instances("\n".join(body)), None
+            elif name is not None:
+                body.append(line)
+    return found
+
+
+def resolve(path, deck_instances, parents):
     """The drawn cell that a probe path ends in, and the net or device name in it."""
     parts = path.split(".")
     cell = deck_instances.get(parts[0])
     for part in parts[1:-1]:
-        if cell == "ossad_top":
-            cell = top_instances.get(part)
+        if cell in parents:
+            cell = parents[cell].get(part)
         else:
             return None, None
     return cell, parts[-1]
@@ -65,18 +80,18 @@ def missing_probes(deck_path, known):
     """Probes of deck_path that do not exist in the extracted cells (known: cell to nets)."""
     text = deck_path.read_text()
     deck_instances = instances(text)
-    top_instances = instances((ROOT / "spice" / "ossad_top.spice").read_text())
-    if ".include spice/ossad_top.spice" in text or "whole_circuit.inc" in text:
-        deck_instances.setdefault("xtop", "ossad_top")
+    parents = subcircuits()
+    if "whole_circuit.inc" in text:
+        deck_instances.setdefault("xdut", "ossad_dut")
     nets, devices = probes(text)
     missing = []
     for path in nets:
-        cell, net = resolve(path, deck_instances, top_instances)
+        cell, net = resolve(path, deck_instances, parents)
         if cell in known and net not in known[cell]:
             missing.append(f"v({path}): no net {net} in extracted {cell}")
     if deck_path.stem not in SCHEMATIC_ONLY:
         for path in devices:
-            cell, _ = resolve(path.rsplit(".", 1)[0], deck_instances, top_instances)
+            cell, _ = resolve(path.rsplit(".", 1)[0], deck_instances, parents)
             if cell in known:
                 missing.append(f"@m.{path}: a device of drawn {cell}, renumbered on extraction")
     return missing
@@ -107,6 +122,6 @@ def test_missing_net_is_reported(tmp_path, known):
 
 def test_device_probe_into_drawn_cell_is_reported(tmp_path, known):
     deck = tmp_path / "probe.sp"
-    deck.write_text("probe\n.include spice/ossad_top.spice\n.control\n"
-                    "print @m.xtop.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]\n.endc\n.end\n")
+    deck.write_text("probe\n.include variant.inc\n.include benches/whole_circuit.inc\n.control\n"
+                    "print @m.xdut.xtop.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]\n.endc\n.end\n")
     assert len(missing_probes(deck, known)) == 1

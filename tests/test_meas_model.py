@@ -193,10 +193,19 @@ def test_model_deck_swaps_the_top(tmp_path):
     assert "sky130_fd_sc_hd.spice" not in text
 
 
-def test_model_deck_needs_the_top(tmp_path, monkeypatch):
+def test_model_deck_needs_the_variant(tmp_path, monkeypatch):
     (tmp_path / "odd.sp").write_text("title\n.include other.spice\n.end\n")
+    (tmp_path / "variant.inc").write_text(".include spice/ossad_top.spice\n")
     monkeypatch.setattr(model, "BENCHES", tmp_path)
-    with pytest.raises(MeasureError, match="expected one"):
+    with pytest.raises(MeasureError, match="expected one '.include variant.inc'"):
+        model.model_deck("odd.sp", "h", "/kit", tmp_path / "p")
+
+
+def test_model_deck_needs_the_top(tmp_path, monkeypatch):
+    (tmp_path / "odd.sp").write_text("title\n.include variant.inc\n.end\n")
+    (tmp_path / "variant.inc").write_text(".include other.spice\n")
+    monkeypatch.setattr(model, "BENCHES", tmp_path)
+    with pytest.raises(MeasureError, match="expected one '.include spice/ossad_top.spice'"):
         model.model_deck("odd.sp", "h", "/kit", tmp_path / "p")
 
 

@@ -66,11 +66,11 @@ def summary_lines(devices, total):
 
 
 DEVICES = {
-    "m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8": 30e-6,
-    "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8":    40e-6,
-    "r.xtop.xbias.xrs.rbody":                     0.0,
+    "m.xdut.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8": 30e-6,
+    "m.xdut.xtop.xamp.x7.msky130_fd_pr__pfet_01v8":    40e-6,
+    "r.xdut.xtop.xbias.xrs.rbody":                     0.0,
     "r.xrs.rbody":                                0.0,
-    "m.xtop.xnb5.x0.msky130_fd_pr__nfet_01v8":    0.0,
+    "m.xdut.xtop.xnb5.x0.msky130_fd_pr__nfet_01v8":    0.0,
 }
 
 
@@ -84,18 +84,18 @@ def test_shares_of_a_known_sum():
     assert shares["opamp"] == pytest.approx(64.0)
     assert shares["interface"] == shares["outside"] == 0
     assert listed == pytest.approx(100.0)
-    assert ranked[0] == (pytest.approx(64.0), "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8")
+    assert ranked[0] == (pytest.approx(64.0), "m.xdut.xtop.xamp.x7.msky130_fd_pr__pfet_01v8")
 
 
 def test_groups():
-    assert measure.noise_group("m.xtop.xlat.xsa_na.msky130_fd_pr__nfet_01v8") == "latch"
-    assert measure.noise_group("m.xtop.xgtrk.x1.msky130_fd_pr__nfet_01v8") == "interface"
+    assert measure.noise_group("m.xdut.xtop.xlat.xsa_na.msky130_fd_pr__nfet_01v8") == "latch"
+    assert measure.noise_group("m.xdut.xtop.xgtrk.x1.msky130_fd_pr__nfet_01v8") == "interface"
     assert measure.noise_group("r.xrsrc.rbody") == "outside"
 
 
 def test_refuses_a_summary_short_of_the_total():
-    summary = {"onoise_total": 100e-6, "onoise_total.m.xtop.xbias.x1.m": 50e-6,
-               "onoise_total.m.xtop.xbias.x1.m.id": 50e-6}
+    summary = {"onoise_total": 100e-6, "onoise_total.m.xdut.xtop.xbias.x1.m": 50e-6,
+               "onoise_total.m.xdut.xtop.xbias.x1.m.id": 50e-6}
     with pytest.raises(MeasureError, match="listed devices"):
         measure.noise_contributors(summary)
 
@@ -111,7 +111,7 @@ def test_command_line_shares(tmp_path):
     assert figures["bias_pct"] == pytest.approx(36.0, rel=1e-4)
     assert figures["opamp_pct"] == pytest.approx(64.0, rel=1e-4)
     ranked = (tmp_path / "noise_contributors.txt").read_text().splitlines()
-    assert ranked[1].split() == ["64.000", "opamp", "m.xtop.xamp.x7.msky130_fd_pr__pfet_01v8"]
+    assert ranked[1].split() == ["64.000", "opamp", "m.xdut.xtop.xamp.x7.msky130_fd_pr__pfet_01v8"]
 
 
 def test_command_line_refuses_a_garbled_summary(tmp_path):

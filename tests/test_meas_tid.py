@@ -66,12 +66,18 @@ def test_shift_block_counts_each_device():
     assert block.endswith("print shifted\n")
 
 
-def test_deck_needs_its_marker(tmp_path, monkeypatch):
+def test_deck_needs_its_marker(tmp_path):
     template = tmp_path / "tid.sp"
     template.write_text("title\n.control\ntran 1n 1u\n.endc\n.end\n")
-    monkeypatch.setattr(tid, "TEMPLATE", template)
     with pytest.raises(SystemExit, match="expected one"):
-        tid.deck("header.spice", "cells.spice", [], "/pdk")
+        tid.deck("header.spice", "cells.spice", [], tid.expand(template, "/pdk"), template)
+
+
+def test_include_is_found_beside_the_deck_first(tmp_path):
+    (tmp_path / "variant.inc").write_text(".param vmid = 1.2\n")
+    deck = tmp_path / "tid.sp"
+    deck.write_text("title\n.include variant.inc\n")
+    assert tid.expand(deck, "/pdk") == "title\n.param vmid = 1.2\n"
 
 
 def test_printed_value_and_missing():

@@ -472,11 +472,11 @@ def noise_devices(summary):
 
 
 def noise_group(device):
-    """Block of a device path such as m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8."""
+    """Block of a device path such as m.xdut.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8."""
     parts = device.split(".")
-    if len(parts) < 3 or parts[1] != "xtop":
+    if len(parts) < 4 or parts[1:3] != ["xdut", "xtop"]:
         return "outside"
-    return NOISE_BLOCKS.get(parts[2], "interface")
+    return NOISE_BLOCKS.get(parts[3], "interface")
 
 
 def noise_contributors(summary, tolerance=0.02):

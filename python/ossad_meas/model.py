@@ -34,6 +34,7 @@ BENCHES = ROOT / "benches"
 MODEL_TOP = ROOT / "model" / "ossad_top.spice"
 MODEL_OSDI = ROOT / "build" / "model" / "ossad_buffer.osdi"
 TOP_INCLUDE = ".include spice/ossad_top.spice"
+VARIANT_INCLUDE = ".include variant.inc"
 KIT_CELLS = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OPERATING_POINTS = "* operating points\n"
 
@@ -72,10 +73,15 @@ def transistor_deck(name, header, netlist, pdk_root, params=None, control=""):
 
 
 def model_deck(name, header, pdk_root, params_file):
+    """The base's deck with its variant.inc read in, and the model's top in place of the transistors'."""
     text = (BENCHES / name).read_text()
-    if text.count(TOP_INCLUDE) != 1:
-        raise MeasureError(f"{name}: expected one '{TOP_INCLUDE}' line")
-    text = text.replace(TOP_INCLUDE, f".include {params_file}\n.include {MODEL_TOP}")
+    variant = (BENCHES / "variant.inc").read_text()
+    if text.count(VARIANT_INCLUDE) != 1:
+        raise MeasureError(f"{name}: expected one '{VARIANT_INCLUDE}' line")
+    if variant.count(TOP_INCLUDE) != 1:
+        raise MeasureError(f"variant.inc: expected one '{TOP_INCLUDE}' line")
+    variant = variant.replace(TOP_INCLUDE, f".include {params_file}\n.include {MODEL_TOP}")
+    text = text.replace(VARIANT_INCLUDE, variant)
     text = text.replace(KIT_CELLS, "")
     text = text.replace("$PDK_ROOT", pdk_root)
     title, rest = split_title(text)

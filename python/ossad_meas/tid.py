@@ -4,7 +4,8 @@
 """Shift every NMOS threshold of the buffer by -60 mV and measure the residual offset.
 
 The NMOS list comes from the netlist that signoff simulates ($SIGNOFF_NETLIST,
-extracted where a block is drawn), ossad_top and the kit's cells. The run fails
+extracted where a block is drawn), the deck's own subcircuits (the variant's
+top and its wrapper ossad_dut) and the kit's cells. The run fails
 when the count of shifts that took effect differs from that list's length.
 """
 import argparse
@@ -19,7 +20,6 @@ from .table import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "tid.sp"
-TOP = ROOT / "spice" / "ossad_top.spice"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MARKER = "* threshold shifts\n"
 ROOT_LINK = "root"
@@ -78,11 +78,11 @@ def nmos_paths(subckts, cell, prefix):
     return paths
 
 
-def buffer_nmos(netlist, pdk_root):
-    subckts = {}
-    for path in [Path(pdk_root) / KIT_CELLS, TOP, Path(netlist)]:
-        subckts.update(read_subckts(path.read_text(), path))
-    return nmos_paths(subckts, "ossad_top", "xtop")
+def buffer_nmos(netlist, pdk_root, body):
+    subckts = read_subckts((Path(pdk_root) / KIT_CELLS).read_text(), KIT_CELLS)
+    subckts.update(read_subckts(body, "the deck"))
+    subckts.update(read_subckts(Path(netlist).read_text(), netlist))
+    return nmos_paths(subckts, "ossad_dut", "xdut")
 
 
 # ------------------------------------------------------------------------------
@@ -106,6 +106,9 @@ def shift_block(paths):
 def expand(path, pdk_root):
     """The file's text with the project's own includes inlined and $PDK_ROOT made absolute.
 
+    An include is looked for beside the including file first, then from the
+    project's root, as signoff does, so that a deck's variant.inc is its folder's.
+
     $ROOT becomes ./root, a link in the run folder, because ngspice lowercases
     the strings of a .model line, so a project path with capitals would break.
     """
@@ -116,16 +119,16 @@ def expand(path, pdk_root):
         if words and words[0].lower() == ".include":
             target = words[1].strip("\"'")
             if not os.path.isabs(target):
-                out.append(expand(ROOT / target, pdk_root))
+                beside = Path(path).parent / target
+                out.append(expand(beside if beside.exists() else ROOT / target, pdk_root))
                 continue
         out.append(line)
     return "".join(out)
 
 
-def deck(header, netlist, paths, pdk_root):
-    body = expand(TEMPLATE, pdk_root)
+def deck(header, netlist, paths, body, template):
     if body.count(MARKER) != 1:
-        raise SystemExit(f"{TEMPLATE}: expected one '{MARKER.strip()}' line")
+        raise SystemExit(f"{template}: expected one '{MARKER.strip()}' line")
     title, rest = body.split("\n", 1)
     rest = rest.replace(MARKER, shift_block(paths))
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
@@ -149,7 +152,9 @@ def printed(log, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ossad_meas.tid", description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
+    parser.add_argument("--deck", default=str(TEMPLATE.relative_to(ROOT)),
+                        help="deck template, from the project's root (default: %(default)s)")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -159,11 +164,13 @@ def main(argv=None):
         print(f"ossad_meas.tid: {missing.args[0]} is not set", file=sys.stderr)
         return 2
 
-    paths = buffer_nmos(netlist, pdk_root)
+    template = ROOT / args.deck
+    body = expand(template, pdk_root)
+    paths = buffer_nmos(netlist, pdk_root, body)
     link = folder / ROOT_LINK
     if not link.is_symlink():
         link.symlink_to(ROOT, target_is_directory=True)
-    (folder / "tid_run.sp").write_text(deck(header, netlist, paths, pdk_root))
+    (folder / "tid_run.sp").write_text(deck(header, netlist, paths, body, template))
     run = subprocess.run(["ngspice", "-b", "tid_run.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "tid_run.log").write_text(log)
