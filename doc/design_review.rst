@@ -1464,3 +1464,91 @@ The trim reach over mismatch was run at ss_cold only, not at the crossings,
 and the transistor residual offset of each corner before the diode change
 was not kept (section 9). The pixel source sweep (datasheet, operating
 conditions) was run before the diode change and at ss_cold and ff_hot only.
+
+15. Near-supply variant, first cut
+==================================
+
+The plan of the near-supply variant (ossad_folded) was reviewed before its
+design, and the five faults found are given below with the fix taken and
+the run that covers each. Every figure is on the schematic of the variant's
+blocks (none is drawn yet), from ``signoff run signoff/ossad_folded.toml``
+in the run that the README's section 6 names, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - Standard PMOS switches barely conduct at 1.0 V when slow and cold,
+       with the gate at VSSA and the n-well at VDDA (about 152 to
+       350 kohm for 5 um at ss, -40 C).
+     - high
+     - S1 and S3 are five pfet_01v8_lvt of W 5, L 0.35 each, S2 and S4
+       one, sized at 1.0 V, ss, -40 C, 1.98 V.
+     - Row switch_on_resistance (calsw bench, every corner, 1.0, 1.2 and
+       1.4 V, VDDA 1.62 and 1.98 V): worst 689.7 ohm at ss_cold, 1.98 V,
+       1.0 V in (limit 1 kohm); 587.4 ohm at 1.62 V there. The time
+       constant with 10 pF for a 10 mV step gives 662.7 and 568.8 ohm
+       there (calsw_rc bench, ``signoff sim signoff/ossad_folded.toml
+       calsw_rc --corner ss_cold --at vdd=1.62,1.98 --at vin=1.0``). At
+       ss_cold the step (1.0 to 1.4 V and back) settles in 93.8 ns and
+       the loop at 1.0 V keeps 76.9 degrees of phase margin.
+   * - V2
+     - A PMOS-input StrongARM behind an NMOS preamp at 1.2 V common mode
+       decides in 0.4 to 5 us at ss_cold, so the search keeps wrong bits;
+       a tt-only run passes.
+     - high
+     - NMOS enclosed-gate preamp with poly loads that hold the StrongARM's
+       inputs near VDDA - 0.3 V, NMOS-input StrongARM; VOUT above VCAL
+       gives CMP = 1.
+     - Row latch_resolve (latch bench, every corner at VDDA 1.62 and
+       1.98 V): 1.31 ns at ss_cold, 1.62 V, and 1.078 ns at ff, 85 C,
+       1.62 V, against 50 ns. The sign was read from the bench's ramp: Q is
+       high at the top of the ramp, where INP is above INN. The wake bench
+       trims and meets function at every corner, which needs that sign.
+   * - V3
+     - A weak-inversion NMOS pair reaches gm/Id 27 at ss_cold and cuts the
+       shared DAC's reach to about 18 mV.
+     - high
+     - Pair of two rings a side of a 1, L 2.5 (W/L 11.5 a side), gm/Id
+       19.9 at ss_cold (op-amp deck of the first try, failure 39).
+     - Row trim_span (span bench): 23.9 mV at ss_cold, 31.7 mV at tt,
+       40.3 mV at ff_hot. Offset before trim over 10 samples a corner:
+       -6.31 to +2.25 mV, sigma 2.91 mV at ss_cold against the plan's 3 mV
+       budget; residual offset 0.78 mV worst.
+   * - V4
+     - Folding sources under the tail let a 0.4 V step cut a PMOS cascode
+       off, adding recovery time and overshoot near the 300 ns limit at
+       ss_cold.
+     - medium
+     - Folding sources of 60 uA, 1.5 times the 40 uA tail; 1.25 times
+       still cut a cascode off for about 14 ns (failure 43).
+     - Fold bench (the step's circuit with the folding nodes printed),
+       stretch row fold_recovery: at ss_cold the folding nodes fall to
+       1.171 V at least, the least cascode current is 2.34 uA, and they
+       are back within 5 mV 66.3 ns after the step
+       (``signoff sim signoff/ossad_folded.toml fold --corner ss_cold``);
+       45.3 ns at tt and 32.5 ns at ff_hot, with 8.55 and 17.9 uA of
+       least cascode current. Settle 93.8 ns at ss_cold.
+   * - V5
+     - A second configuration of the base's size would take CI to about
+       50 to 55 minutes, and a configuration that includes the lock in
+       ../shared fails in a clone.
+     - medium
+     - signoff/ossad_folded.limits.toml is copied unchanged from the lock,
+       and the supply bench runs 4.36 us with KLU, bypass and 10 ns steps
+       (failure 30).
+     - The folded supply bench took 211 s alone
+       (``signoff sim signoff/ossad_folded.toml supply --corner tt``), and
+       the whole folded configuration 8.5 minutes; CI's wall time with
+       both configurations is in the README's section 5.
+
+Not run on the variant yet: the headroom bench, the crossing benches, the
+loop at codes 0 and 63 (where the plan says the DAC's differential current
+approaches the cascode branch's), the pixel source sweep, mismatch of the
+loop, and any drawn block or model fit.

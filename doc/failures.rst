@@ -423,3 +423,53 @@ schematic still held seven ideal capacitors (cw_inp to cw_q, 5 to 10 fF)
 that had stood for the wiring, and an ideal element cannot be drawn. The
 extraction now gives the wiring, so the schematic drops them, as the
 reference's had dropped its two; LVS then matched on all five cells.
+
+39. Near-supply pair sized past gm/Id 21 at ss_cold
+===================================================
+
+The folded op-amp's input pair was first two rings a side of a 1.5, L 1.5
+(W/L 16.9 a side). Its gm/Id at ss_cold came to 21.5, above the 21 that the
+plan allows for the shared DAC's reach (fault V3 of the design review). Two
+rings a side of a new size, a 1, L 2.5 (W/L 11.5, added to the ring table),
+give 19.9 and a trim reach of 23.9 mV at ss_cold (span bench, schematic).
+The figures of this note and of notes 40 to 43 come from the op-amp's own
+decks in the first try at the variant, whose run folders were lost with the
+machine; the figures of the finished blocks are in the README's section 6.
+
+40. Standard-threshold PMOS cascodes left no room for their bias
+================================================================
+
+With standard-threshold PMOS cascodes on the folding nodes, the lvt diode
+that sets their gate put VBP near 0.21 V at ss_cold, at the edge of its NMOS
+sink. The cascodes are lvt, and the lvt diode's Vsg now exceeds theirs by
+0.30 V (ss_cold) to 0.56 V (ff_hot), which is the folding sources' Vsd.
+
+41. NMOS cascode bias resistor too short
+========================================
+
+RBN of 120 squares' length (l = 120) set LD1 and LD2 so low that the cascode
+mirror kept only 73 mV over its Vdsat at one corner. RBN is l = 150, which
+sets LD1 and LD2 from 0.23 V (ss_cold) to 0.41 V (ff_hot), about 0.1 V over
+the mirror's Vdsat at every corner.
+
+42. Indirect compensation's gain margin
+=======================================
+
+The compensation capacitor was first taken into LD1, the cascode's source
+(indirect compensation), which has no right-half-plane zero. Above
+crossover the loop gain levelled out near -5 dB, at gm1 over the cascode's
+gm, and the gain margin at tt was 10.45 dB. A Miller capacitor with Rz of
+three squares puts the floor near gm1 Rz, about 20 dB under unity: 20 to
+22.6 dB of gain margin and 72.8 to 77.1 degrees of phase margin over the
+three corners.
+
+43. Folding sources at 1.25 times the tail
+==========================================
+
+The plan's fix for fault V4 put each folding source at 1.25 times the tail
+(50 uA over 40 uA). The rising 0.4 V step charges the tail node through the
+INP side, so that side briefly carries more than the tail, and the
+output-side PMOS cascode cut off for about 14 ns at ss_cold. At 1.5 times
+the tail (60 uA) the least cascode current through the step is 2.3 uA at
+ss_cold and the folding nodes recover in 66 ns (fold bench). The op-amp
+takes about 259 uA at tt instead of the plan's 240 uA.

@@ -31,15 +31,15 @@ The sources are laid out as follows.
 
 | Path | Content |
 |---|---|
-| spice/ | one subcircuit a block: ossad_opamp, ossad_bias, ossad_trimdac, ossad_calsw, ossad_latch, and ossad_top with its kit interface cells |
+| spice/ | one subcircuit a block: ossad_opamp, ossad_bias, ossad_trimdac, ossad_calsw, ossad_latch, and ossad_top with its kit interface cells; the near-supply variant's ossad_opamp_folded, ossad_calsw_pmos, ossad_latch_nmos and ossad_top_folded (section 6) |
 | rtl/ | ossad_cal.sv (sequencer and SAR search) and its d_cosim wrapper |
 | model/ | ossad_buffer.va (Verilog-A model of the buffer), ossad_top.spice (the model with the transistor top's ports), typical.spice (tt parameters for the logic bench) |
-| benches/ | plain ngspice decks, one a bench; benches/logic/ holds the logic bench's deck, co-simulation top, monitor and Icarus reset test |
+| benches/ | plain ngspice decks, one a bench; variant.inc names the top, levels and VCAL that they use; benches/logic/ holds the logic bench's deck, co-simulation top, monitor and Icarus reset test; benches/folded/ serves the near-supply variant (section 6) |
 | layout/ | klayout.db drawing of the analog blocks: ossad_core.py (op-amp cell, and the GDS of the op-amp and DAC), trimdac.py (DAC cell), ossad_bias.py, ossad_calsw.py and ossad_latch.py (one GDS each), enclosed.py (enclosed NMOS rings, guard rings, NMOS groups), pmos.py (finger rows, mirrors, MIM, poly resistor), drawing.py (layers), picture.py (cell pictures) |
 | flow/ | design configuration and SDC of the logic for the stock OpenROAD flow |
 | python/ossad_meas/ | measurements that the decks cannot make, and the command benches tid, model, logic and flow |
 | scripts/ | netlist writer for the synthesised logic, ring table, datasheet tables, trim yield, pixel source sweep |
-| signoff/ | sign-off configurations (ossad, ossad_core), locked rows, pending list |
+| signoff/ | sign-off configurations (ossad, ossad_core, and ossad_folded for the near-supply variant), locked rows, pending list |
 | doc/ | datasheet, trim yield record, design review record, design failures, ring and crossing tables, review figures, plots and cell pictures |
 
 ## 2 Results
@@ -193,10 +193,14 @@ reads the five GDS files and fails on any NMOS gate without a hole, with no
 drain in its hole, or outside a p+ ring, and catches a planted rectangular
 NMOS in a copy of the op-amp.
 
-signoff/pending holds two items, each with its reason: poly.11 on the
-enclosed gates of the drawn cells, and the near-supply variant (ossad_folded,
-whose locked rows are copied but not built yet). Every part of the base
-specification is built.
+signoff/ossad_folded.toml judges the near-supply variant (section 6) on the
+schematics of its blocks, kind models.
+
+signoff/pending holds three items, each with its reason: poly.11 on the
+enclosed gates of the drawn cells, the near-supply variant's
+model_agreement (its model is not fitted yet), and the variant's noise_200,
+a stretch row of the design's own that it misses at ff_hot. Every part of
+the base specification is built.
 
 ## 5 Tests and run time
 
@@ -258,3 +262,111 @@ clock edges; with 5 ns steps (offset, wake and tid benches) they are shorter
 although every block is now extracted. The comparator's 30 runs are the
 longest part of signoff/ossad_core.toml; its schematic's run time was not
 measured, so what its extraction adds is not known.
+
+## 6 Near-supply variant
+
+ossad_folded is the same buffer for pixels whose levels sit near the supply:
+VIN and VOUT from 1.0 to 1.4 V, VCAL at 1.2 V, at every supply from 1.62 to
+1.98 V. The base's PMOS-input op-amp, NMOS switches and PMOS-input comparator
+cannot work there, so the variant has its own op-amp, switches, comparator
+and top, and shares the reference, the trim DAC and the logic unchanged.
+It is a second top, not a mode pin, so neither variant carries the other's
+devices. This is its first cut: every block is a schematic (nothing of the
+variant is drawn yet) and it has no Verilog-A model fit of its own.
+
+```
+ VIN ──S1──┐                                    ┌───────────────────┬──► VOUT ── 500 Ω ── 2 pF
+ VCAL ─S2──┴─ INP ─┐   ┌─────────────────────┐   │                   │
+                   ├──►│ ossad_opamp_folded  ├───┘                   ▼
+ VCAL ─S4──┬─ INN ─┘   │ NMOS ring pair,     │                ┌─────────────┐
+ VOUT ─S3──┘           │ PMOS folding, lvt   │◄── LD1, LD2 ───│ossad_trimdac│◄── B[5:0], HALF
+                       │ cascodes, NMOS CS   │                └──────▲──────┘
+                       └──────────▲──────────┘                       │ IDAC
+   ossad_calsw_pmos (S1..S4,      │ IOPA          ossad_bias ────────┘
+   pfet_01v8_lvt, gates low)                       (shared)
+ VOUT, VCAL ──► ossad_latch_nmos (NMOS preamp, NMOS StrongARM) ──► CMP ──► ossad_cal (shared)
+```
+
+| Path | Content |
+|---|---|
+| spice/ossad_opamp_folded.spice | NMOS enclosed-gate pair (two rings a side of a 1, L 2.5) on a 40 uA tail, 60 uA PMOS folding sources (1.5 times the tail), pfet_01v8_lvt cascodes, enclosed-gate NMOS low-voltage cascode mirror with LD1 and LD2 at the cascodes' sources, NMOS CS output stage on a 100 uA source, Miller Cc with Rz |
+| spice/ossad_calsw_pmos.spice | S1 and S3 five pfet_01v8_lvt of W 5, L 0.35 each, S2 and S4 one; gates close low, n-wells at VDDA |
+| spice/ossad_latch_nmos.spice | enclosed-gate NMOS preamp (two rings a side of a 3, L 1.5) with poly loads, feeding an NMOS-input StrongARM near VDDA - 0.3 V, and an SR latch; VOUT above VCAL gives CMP = 1 |
+| spice/ossad_top_folded.spice | the blocks above, the shared ones, and the kit cells that drive them; the switch drivers are NAND gates that give active-low controls and break before make |
+| benches/folded/ | links to the base's decks, and variant.inc, which names the variant's top and sets the levels 1.0, 1.2 and 1.4 V and VCAL 1.2 V; fold.sp, the variant's own deck, prints the folding nodes through the 0.4 V step |
+| signoff/ossad_folded.toml | the variant's configuration (kind models), with its locked rows in signoff/ossad_folded.limits.toml, copied unchanged |
+| tests/cases/fold_known.sp | the fold bench's recovery measure on sources of known shape (tests/test_fold_known.py) |
+
+The base's decks take the top, the levels and VCAL from benches/variant.inc,
+and the variant's from benches/folded/variant.inc, so each bench is written
+once. The wrappers in each variant.inc also drive the switches' controls:
+the PMOS switches close on a low gate, so the variant's wrapper takes each
+control from VDDA.
+
+The figures below were made by `signoff run signoff/ossad_folded.toml` on
+these sources, on the schematic of every block, in the clean-clone CI run of
+section 5. It ended SIGNOFF OPEN, with function_tt met at tt and only
+model_agreement open (not built). The slow-corner cases of the
+plan's review (section 15 of doc/design_review.rst) are rows here: the
+switches at 1.0 V with 1.98 V on their n-wells, the comparator at both supply
+ends of every corner (so ff, 85 C, 1.62 V is ff_hot at vdd 1.62), and the
+trim reach at ss_cold.
+
+| Row | Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| settle | step.settle_ns | at most 300 ns | 93.8 ns | ss_cold | schematic |
+| wake | wake.wake_us | at most 5 us | 3.93 us | tt | schematic, logic in d_cosim |
+| residual_offset | offset.residual_mv | at most 1.5 mV | 0.78 mV | ff_hot sample 4 | schematic, 10 samples a corner |
+| phase_margin | loop.pm_deg | at least 55 deg | 72.5 deg | ff_hot, 1.0 V | schematic, double injection |
+| dc_gain | loop.gain_db | at least 66 dB | 98.2 dB | ff_hot, 1.4 V | schematic |
+| active_current | supply.active_ua | at most 400 uA | 318.3 uA | tt | schematic, logic as kit-cell transistors |
+| powerdown_current | powerdown.pd_ua | at most 1 uA | 0.0043 uA | ff_hot | schematic |
+| function_tt | wake.error_mv | at most 1.9 mV | 0.55 mV | tt | schematic, logic in d_cosim |
+| function | wake.error_mv | at most 1.9 mV | 0.66 mV | ff_hot | schematic, logic in d_cosim |
+| bias_startup | startup.start_us | at most 1 us | 0.66 us | ss_cold | schematic |
+| model_agreement | model.settle_error_pct | at most 20% | not built | | signoff/pending |
+| switch_on_resistance (own) | calsw.ron_ohm | at most 1 kohm | 690 ohm | ss_cold, 1.98 V, 1.0 V in | schematic switches alone |
+| latch_resolve (own) | latch.resolve_ns | at most 50 ns | 1.31 ns | ss_cold, 1.62 V | schematic comparator alone |
+| trim_span (own) | span.span_mv | at least 20 mV | 23.9 mV | ss_cold | schematic |
+| pretrim_offset (stretch) | offset.pretrim_mv | none | -6.31 to +2.25 mV | all corners | schematic |
+| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.56 mV | tt sample 8 | schematic |
+| settle_200 (stretch) | step.settle_ns | at most 200 ns | 93.8 ns | ss_cold | schematic |
+| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 220.1 uV, missed | ff_hot | schematic, .noise in TRACK |
+| fold_recovery (stretch, own) | fold.fold_recover_ns | at most 100 ns | 66.3 ns | ss_cold | schematic, the step's circuit |
+
+noise_200 is missed at ff_hot and stands in signoff/pending; it is a
+stretch row of the design's own, printed only, and nothing was tried on it
+yet. The phase margins were read against the closed loop: the loop bench's
+closed-loop response shows no peaking at any corner (peak under 0.01 dB),
+as 72 to 77 degrees implies, and after the step first enters its 0.4 mV
+band it leaves it again by at most 1.8 mV (step.ring_mv, ss_cold). The fold
+bench's recovery measure gives the closed-form answer within one 0.2 ns
+step on sources of known shape (tests/test_fold_known.py). The switches'
+DC figure was read against the time constant that S1 makes with 10 pF for a
+10 mV step (calsw_rc bench, `signoff sim signoff/ossad_folded.toml calsw_rc
+--corner ss_cold --at vdd=1.62,1.98 --at vin=1.0`): 568.8 and 662.7 ohm
+against the DC bench's 587.4 and 689.7 ohm, 3 to 4% under it.
+
+The fold bench at each corner (same run): the lowest folding node is 1.171,
+1.216 and 1.259 V, the least PMOS cascode current 2.34, 8.55 and 17.9 uA,
+and the recovery 66.3, 45.3 and 32.5 ns at ss_cold, tt and ff_hot.
+
+The comparator at each corner and supply end (latch bench, same run):
+
+| Corner | VDDA | Resolve (ns) | Kick (mV) | Offset (mV) | Current (uA) |
+|---|---|---|---|---|---|
+| tt | 1.62 | 1.163 | 0.344 | -0.1 | 25.2 |
+| tt | 1.98 | 0.767 | 0.550 | -0.1 | 25.5 |
+| ss_cold | 1.62 | 1.310 | 0.292 | 0.0 | 25.1 |
+| ss_cold | 1.98 | 0.776 | 0.479 | 0.0 | 25.4 |
+| ff_hot | 1.62 | 1.078 | 0.413 | -0.1 | 25.5 |
+| ff_hot | 1.98 | 0.761 | 0.630 | -0.1 | 25.8 |
+
+The offset column is the comparator without mismatch, from the bench's up
+and down ramps; the offset bench's mismatch samples include the
+comparator's.
+
+What is not done in this cut: the variant's blocks are not drawn, its model
+is not fitted, its loop was not run at codes 0 and 63 or at the supply
+crossings, and the pixel source sweep, the headroom bench and the crossing
+benches of the base were not run on it.
