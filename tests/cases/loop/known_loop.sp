@@ -26,7 +26,14 @@ RS     fbin inn  1k
 CIN    inn  0    20p
 .ends
 
-RSRC   src  vin  100
+* The benches reach the top through the wrapper ossad_dut of variant.inc, so
+* the known loop sits in a wrapper too, and the bench's probes of
+* xdut.xtop.inp and xdut.xtop.inn land on its inputs.
+.subckt known_dut vin vout fbin
 XTOP   vin  vout fbin known
+.ends
+
+RSRC   src  vin  100
+XDUT   vin  vout fbin known_dut
 RL     vout 0    10k
 CL     vout 0    2p
