@@ -3,8 +3,12 @@ OSSAD slew in TRACK at code 32, 0.4 V step from a stiff source
 * slew.sp : output slope for a 0.4 V input step
 * ==============================================================================
 
-.include spice/ossad_top.spice
+.include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The model bench runs this deck for the base alone, whose levels (0.2 to
+* 0.6 V, VCAL 0.4 V) and slope thresholds it writes as numbers; it takes the
+* top from variant.inc like every other deck.
 
 * ------------------------------------------------------------------------------
 * Supplies and inputs
@@ -19,8 +23,8 @@ CREF   vcal 0 100n
 * ------------------------------------------------------------------------------
 * Buffer held in TRACK at code 32, sampling load
 * ------------------------------------------------------------------------------
-XTOP   vdda 0 vddd 0 vin vcal vout vout
-+      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_top
+XDUT   vdda 0 vddd 0 vin vcal vout vout
++      vddd vddd 0 vddd 0 vddd 0 0 0 0 0 0 0 cmp ossad_dut
 XRS    vout samp 0 sky130_fd_pr__res_high_po w=2 l=1.85
 XCS    samp 0    sky130_fd_pr__cap_mim_m3_1 w=20 l=50
 
