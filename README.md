@@ -307,7 +307,7 @@ The figures below were made by `signoff run signoff/ossad_folded.toml` on
 these sources, on the schematic of every block, in the clean-clone CI run of
 section 5. It ended SIGNOFF OPEN, with function_tt met at tt and only
 model_agreement open (not built). The slow-corner cases of the
-plan's review (section 15 of doc/design_review.rst) are rows here: the
+plan's review (the design review record, section 15) are rows here: the
 switches at 1.0 V with 1.98 V on their n-wells, the comparator at both supply
 ends of every corner (so ff, 85 C, 1.62 V is ff_hot at vdd 1.62), and the
 trim reach at ss_cold.
