@@ -196,11 +196,12 @@ NMOS in a copy of the op-amp.
 signoff/ossad_folded.toml judges the near-supply variant (section 6) on the
 schematics of its blocks, kind models.
 
-signoff/pending holds three items, each with its reason: poly.11 on the
+signoff/pending holds four items, each with its reason: poly.11 on the
 enclosed gates of the drawn cells, the near-supply variant's
-model_agreement (its model is not fitted yet), and the variant's noise_200,
-a stretch row of the design's own that it misses at ff_hot. Every part of
-the base specification is built.
+model_agreement (its model is not fitted yet), the variant's noise_200,
+a stretch row of the design's own that it misses at ff_hot, and
+ci_wall_time, the specification's 30-minute CI aim, missed on this machine
+(section 5). Every part of the base specification is built.
 
 ## 5 Tests and run time
 
@@ -225,43 +226,63 @@ run the logic in Icarus start one ngspice process a run; none of their runs
 showed it, but they do not guard against it.
 
 CPU and wall time, measured on this machine in one run of .ci/run on a clean
-clone with ../shared beside it and an empty HOME (8 cores):
+clone with ../shared beside it and an empty HOME (8 cores, 2026-12-24, ending
+17:09 UTC):
 
-| Run | CPU time | Wall time |
-|---|---|---|
-| `signoff run signoff/ossad.toml`, whole | not measured apart | 18.4 min for its spec (1,014 s) and faults (89 s) checks |
-| `signoff run signoff/ossad_core.toml`, whole | not measured apart | 2.6 min for its checks (156 s) |
-| .ci/run, all of it | 150 min | 21.5 min |
+| Run | Wall time |
+|---|---|
+| `signoff run signoff/ossad.toml`, whole | 23.3 min: spec 1,268 s, faults 131 s |
+| `signoff run signoff/ossad_core.toml`, whole | 5.3 min: spec 292 s, DRC, LVS, extraction and faults 26 s |
+| `signoff run signoff/ossad_folded.toml`, whole | 7.6 min: spec 458 s |
+| .ci/run, all of it | 37.1 min, with 260 CPU-minutes (257 user, 4 system) |
 
-That run (2026-12-24, ending 07:56 UTC) ended SIGNOFF PASS for signoff/ossad.toml, with the lock
-check passed and 3 of 3 faults caught, and SIGNOFF OPEN for
-signoff/ossad_core.toml, with LVS matched on the five cells, the finger-swap
-fault caught and only poly.11 open, and printed the pending list. Its run
-folders made the datasheet's tables and plots. CI is within its 30-minute
-aim. With every analog block extracted, the whole-circuit transients still
-cost the most. Each ngspice run takes one core; the times below are from
-each run folder's first and last file in that run.
+That run ended SIGNOFF PASS for signoff/ossad.toml, with the lock check
+passed and 3 of 3 faults caught; SIGNOFF OPEN for signoff/ossad_core.toml,
+with LVS matched on the five cells, the finger-swap fault caught and only
+poly.11 open; SIGNOFF OPEN for signoff/ossad_folded.toml, with only
+model_agreement open; and it printed the pending list. Every figure that
+it reported for the base and the core equals the one in section 2; the
+datasheet's tables and plots were made from the run folders of the earlier
+run that they name. The specification's aim of 30 minutes is
+missed on this machine: 260 CPU-minutes on 8 cores cannot take less than
+about 33 minutes in any order, and the item ci_wall_time on signoff/pending
+says so. The same runs took less here in an earlier run of .ci/run
+(2026-12-24, ending 07:56 UTC, the base and core only: 21.5 min wall and 150
+CPU-minutes; offset runs 1.7 to 2.8 min, comparator runs 0.5 to 0.6 min
+against 2.2 to 3.4 and 1.0 to 1.4 min in this one): each of the same runs
+took 1.2 to 2 times as long in this one, for a cause not looked into. Each ngspice run takes one core; the
+times below are from each run folder's first and last file in that run.
 
 | Bench | Runs | Each (min) | All (core-minutes) |
 |---|---|---|---|
-| offset (ossad) | 30 | 1.7 to 2.8 | 68.1 |
-| tid (ossad) | 10 | 1.8 to 2.6 | 22.7 |
-| latch (ossad_core) | 30 | 0.5 to 0.6 | 16.8 |
-| model (ossad) | 3 | 4.7 to 4.9 | 14.4 |
-| step (ossad) | 3 | 2.2 to 2.4 | 7.0 |
-| wake (ossad) | 3 | 1.9 to 2.0 | 5.8 |
-| supply (ossad) | 1 | 3.8 | 3.8 |
-| powerdown (ossad) | 1 | 2.3 | 2.3 |
-| flow (ossad) | 1 | 1.4 | 1.4 |
-| startup (ossad) | 3 | 0.4 to 0.5 | 1.3 |
-| loop (ossad) | 9 | 0.1 to 0.2 | 0.9 |
+| offset (ossad) | 30 | 2.2 to 3.4 | 82.4 |
+| latch (ossad_core) | 30 | 1.0 to 1.4 | 34.7 |
+| tid (ossad) | 10 | 2.6 to 3.4 | 29.3 |
+| offset (ossad_folded) | 30 | 0.8 to 1.1 | 28.6 |
+| model (ossad) | 3 | 5.9 to 6.7 | 19.0 |
+| tid (ossad_folded) | 10 | 0.8 to 1.1 | 9.7 |
+| step (ossad) | 3 | 3.1 to 3.3 | 9.6 |
+| wake (ossad) | 3 | 2.6 to 2.9 | 8.3 |
+| latch (ossad_folded) | 6 | 1.0 to 1.1 | 6.2 |
+| supply (ossad) | 1 | 4.3 | 4.3 |
+| supply (ossad_folded) | 1 | 3.5 | 3.5 |
+| fold (ossad_folded) | 3 | 0.9 | 2.7 |
+| step (ossad_folded) | 3 | 0.9 | 2.7 |
+| wake (ossad_folded) | 3 | 0.8 to 0.9 | 2.5 |
+| powerdown (ossad) | 1 | 2.2 | 2.2 |
+| dac_polarity fault (ossad) | 1 | 2.1 | 2.1 |
+| startup (ossad) | 3 | 0.5 to 0.7 | 1.7 |
+| flow (ossad) | 1 | 1.7 | 1.7 |
+| loop (ossad) | 9 | 0.1 to 0.2 | 1.1 |
 
-The offset runs took about 4 to 5 minutes each in the run before the blocks
-were drawn (2026-12-24, ending 03:28 UTC), with steps of up to 10 ns between
-clock edges; with 5 ns steps (offset, wake and tid benches) they are shorter
-although every block is now extracted. The comparator's 30 runs are the
-longest part of signoff/ossad_core.toml; its schematic's run time was not
-measured, so what its extraction adds is not known.
+Every other bench took under 1 core-minute in all. The base's offset, tid,
+step and wake benches run on the extracted blocks and the variant's on
+schematics, and the variant's whole-circuit runs take about a third of the
+base's; how much of that the extraction accounts for was not measured apart. The supply benches, which simulate only the windows
+that the active-current row needs (the plan's review, V5), take 4.3 and 3.5
+minutes. The comparator's 30 runs are the longest part of
+signoff/ossad_core.toml; its schematic's run time was not measured, so what
+its extraction adds is not known.
 
 ## 6 Near-supply variant
 
@@ -305,7 +326,7 @@ control from VDDA.
 
 The figures below were made by `signoff run signoff/ossad_folded.toml` on
 these sources, on the schematic of every block, in the clean-clone CI run of
-section 5. It ended SIGNOFF OPEN, with function_tt met at tt and only
+section 5 (2026-12-24, ending 17:09 UTC). It ended SIGNOFF OPEN, with function_tt met at tt and only
 model_agreement open (not built). The slow-corner cases of the
 plan's review (the design review record, section 15) are rows here: the
 switches at 1.0 V with 1.98 V on their n-wells, the comparator at both supply
