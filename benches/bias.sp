@@ -6,7 +6,8 @@ OSSAD reference start-up into its three loads
 * in the op-amp, the trim DAC and the latch: the diode, the other gates on its
 * line as one device of their summed width, and the pull-up that EN releases.
 * Two transients as in startup.sp: EN rising with the supply up, and the
-* supply ramping from 0 V in 100 ns with EN tied high through its kit buffer.
+* supply ramping from 0 V in 100 ns with EN tied high through its kit buffer,
+* each 6 us past the EN edge, with SU averaged over the last microsecond.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -51,18 +52,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vdda) v(en) i(VMOPA) i(VMDAC) i(VMLAT)
+save v(vdda) v(en) v(xbias.su) i(VMOPA) i(VMDAC) i(VMLAT)
 
 * enable edge with the supply up
-tran 1n 4u
+tran 1n 7u
 let en     = v(en)
 let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
 let s_ilat = i(VMLAT)
+meas tran su_en avg v(xbias.su) from=6u to=7u
+set su_first = $&su_en
 wrdata startup_en.dat en s_iopa s_idac s_ilat
-meas tran iopa_end avg i(VMOPA) from=3.5u to=4u
-meas tran idac_end avg i(VMDAC) from=3.5u to=4u
-meas tran ilat_end avg i(VMLAT) from=3.5u to=4u
+meas tran iopa_end avg i(VMOPA) from=6u to=7u
+meas tran idac_end avg i(VMDAC) from=6u to=7u
+meas tran ilat_end avg i(VMLAT) from=6u to=7u
 let iopa_ua = 1e6 * iopa_end
 let idac_ua = 1e6 * idac_end
 let ilat_ua = 1e6 * ilat_end
@@ -74,11 +77,14 @@ echo "ilat_ua = $&ilat_ua"
 alterparam vdda_frac = 0
 alterparam en_frac = 1
 reset
-tran 1n 4u uic
+tran 1n 7u uic
 let vdda   = v(vdda)
 let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
 let s_ilat = i(VMLAT)
 wrdata startup_ramp.dat vdda s_iopa s_idac s_ilat
+meas tran su_ramp avg v(xbias.su) from=6u to=7u
+let su_mv = 1e3 * max($su_first, su_ramp)
+echo "su_mv = $&su_mv"
 .endc
 .end

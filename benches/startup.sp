@@ -4,7 +4,9 @@ OSSAD bias start-up from the zero state
 * ==============================================================================
 * Two transients: EN rising with the supply up, and the supply ramping from
 * 0 V in 100 ns with EN tied high through its kit buffer. Zero-volt sources
-* in the bias lines read the sink currents.
+* in the bias lines read the sink currents. Each run lasts 6 us past the EN
+* edge so that a ripple which never dies shows against the mean of the last
+* microsecond, over which SU, the start-up branch's gate, is also averaged.
 
 .include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -38,23 +40,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vdda) v(en) v(idac) i(VMOPA) i(VMDAC) i(VMLAT) v(xopamp.xamp.tail)
+save v(vdda) v(en) v(xbias.su) v(idac) i(VMOPA) i(VMDAC) i(VMLAT) v(xopamp.xamp.tail)
 
 * enable edge with the supply up
-tran 1n 4u
+tran 1n 7u
 let en     = v(en)
 let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
 let s_ilat = i(VMLAT)
 let s_vdacgate = v(idac)
 let s_vtail = v(xopamp.xamp.tail)
+meas tran su_en avg v(xbias.su) from=6u to=7u
+set su_first = $&su_en
 wrdata startup_en.dat en s_iopa s_idac s_ilat s_vdacgate s_vtail
 
 * supply ramp from 0 V with EN high
 alterparam vdda_frac = 0
 alterparam en_frac = 1
 reset
-tran 1n 4u uic
+tran 1n 7u uic
 let vdda   = v(vdda)
 let s_iopa = i(VMOPA)
 let s_idac = i(VMDAC)
@@ -62,5 +66,8 @@ let s_ilat = i(VMLAT)
 let s_vdacgate = v(idac)
 let s_vtail = v(xopamp.xamp.tail)
 wrdata startup_ramp.dat vdda s_iopa s_idac s_ilat s_vdacgate s_vtail
+meas tran su_ramp avg v(xbias.su) from=6u to=7u
+let su_mv = 1e3 * max($su_first, su_ramp)
+echo "su_mv = $&su_mv"
 .endc
 .end

@@ -473,3 +473,34 @@ output-side PMOS cascode cut off for about 14 ns at ss_cold. At 1.5 times
 the tail (60 uA) the least cascode current through the step is 2.3 uA at
 ss_cold and the folding nodes recover in 66 ns (fold bench). The op-amp
 takes about 259 uA at tt instead of the plan's 240 uA.
+
+44. Start-up branch left on at ff, -40 C, 1.98 V with high passives
+===================================================================
+
+XMS1, a PMOS of 0.42/4 with its gate at VSSA, sources about 5 uA into SU at
+1.98 V, while XMS2, then a single copy of the core branch, sank only the
+core's 3.5 to 4 uA where the core runs lowest (high R, cold). SU stayed
+near 0.5 V, XMS3 stayed on, and SU, PB, the PMOS mirror and the core closed
+a loop of high gain and no compensation, which oscillated near 21 MHz. The
+sign-off corners and the seven crossings never paired fast PMOS at 1.98 V
+with high R, so every bench passed. At that point, as the corner
+ff_cold_rchigh (signoff sim, 2026-12-25), the reference alone (bias bench)
+left SU at 560 mV with 20% peak-to-peak on IDAC and never entered its 5%
+band in 6 us, and the whole circuit's wake row read 5.46 us.
+
+Two more rings of the core's size in parallel with XMS2 (XMS2A-C) take the
+two ends of the reference array's top row, where dummies stood, so the
+array and its neighbours keep their shape. At the same corner the reference
+now starts in 0.52 us with SU at 22.5 mV (17.7 to 27.2 mV over 10 mismatch
+samples), and the wake row reads 3.93 us. A sweep of the reference's
+schematic alone with the circuit of the bias bench, over tt, ss, ff, sf and
+fs, res and cap low, typical and high, -40, 27 and 85 C and 1.62, 1.8 and
+1.98 V, was run once in a scratch folder and not committed: SU was above
+150 mV at 10 of the 135 points before the fix and at most 22.6 mV after it,
+and the start-up at ss_cold went from 0.449 to 0.443 us. Broken at XMS3's
+gate at its own operating point in the same folder, the start-up loop's gain
+is -140 dB at 1 kHz and at most -66 dB up to 1 GHz. The corner stays in
+signoff/ossad.toml and signoff/ossad_core.toml, with the row
+bias_startup_off on SU, and the start-up benches run 6 us past the EN edge
+and take the final value as the mean of the last microsecond, so a ripple
+that never dies fails bias_startup.

@@ -16,10 +16,12 @@ from pmos import (STRAP, STRAP_GAP, TAP, bus, mim_cap, pmos_row, poly_resistor, 
 # ------------------------------------------------------------------------------
 # Every L 2 ring of the reference sits in one array, so the core, start-up copy
 # and sink ratios are ring counts. XMN1 is centred among the four XMN2 rings,
-# and each sink pair is mirrored about the centre column.
+# and each sink pair is mirrored about the centre column. The three start-up
+# copies take the centre and both ends of the top row, where the ends stand in
+# for dummies.
 CORE_GRID = (("D", "D", "O1", "N3", "O1", "D", "D"),       # rows bottom up
              ("D", "N2", "N2", "N1", "N2", "N2", "D"),
-             ("D", "O3", "O2", "S2", "O2", "O3", "D"))
+             ("S2", "O3", "O2", "S2", "O2", "O3", "S2"))
 ROLES = {
     # role: drain, gate, source
     "D":  ("VSSA", "VSSA", "VSSA"),
@@ -194,7 +196,7 @@ def core_array(cell, x, y):
         for sx in xs:
             stack(cell, sx, track_y[net], "met1", "met3")
 
-    # XMN1 source to VSSA: down its left frame side, up to the XMS2 frame in row 2
+    # XMN1 source to VSSA: down its left frame side, up to the centre XMS2 frame in row 2
     n1x = centres[1, 3][0] - frame
     lower, upper = centres[1, 3][1] + 1.8, centres[2, 3][1] - 1.8
     via(cell, "via", n1x, lower)

@@ -102,7 +102,7 @@ MODEL_FIGURES = [
     ("settle_transistor_ns", "settling, extracted core", "ns"),
     ("settle_model_ns", "settling, model", "ns"), ("settle_error_pct", "difference", "%"),
 ]
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold_rchigh"]
 
 
 def model_rows(build):

@@ -17,7 +17,7 @@ TWENTY = math.log(20)
 
 
 def enable_run(current_tau, line_tau):
-    t = np.arange(0, 3001) * 1e-9
+    t = np.arange(0, 6001) * 1e-9
     en = np.interp(t, [0.2e-6, 0.202e-6], [0, 1.8])
     current = 10e-6 * (1 - np.exp(-np.maximum(t - 0.25e-6, 0) / current_tau))
     line = np.where(t < 0.22e-6, 1.8, 1.1 + 0.7 * np.exp(-np.maximum(t - 0.22e-6, 0) / line_tau))
@@ -25,7 +25,7 @@ def enable_run(current_tau, line_tau):
 
 
 def ramp_run(current_tau, line_tau):
-    t = np.arange(0, 3001) * 1e-9
+    t = np.arange(0, 6001) * 1e-9
     vdda = np.interp(t, [0.1e-6, 0.6e-6], [0, 1.8])
     current = 10e-6 * (1 - np.exp(-np.maximum(t - 0.3e-6, 0) / current_tau))
     line = 1.1 * (1 - np.exp(-np.maximum(t - 0.15e-6, 0) / line_tau))
@@ -67,7 +67,48 @@ def test_enable_worst():
 
 def test_figure_order():
     figures = startup(enable_run(100e-9, 50e-9), ramp_run(150e-9, 30e-9))
-    assert list(figures) == ["start_us", "start_iopa_us", "start_line_us"]
+    assert list(figures) == ["start_us", "start_iopa_us", "start_line_us", "start_ripple_pct"]
+
+
+# ------------------------------------------------------------------------------
+# Ripple that lasts
+# ------------------------------------------------------------------------------
+def rippled(run, depth, frequency=21e6, after=1e-6):
+    """The run's s_iopa with a sine of relative depth (peak) added from after on, its
+    phase set so that the last sample sits on a peak."""
+    t = run["time"]
+    phase = np.pi / 2 - 2 * np.pi * frequency * t[-1]
+    sine = np.sin(2 * np.pi * frequency * t + phase) * (t >= after)
+    return {**run, "s_iopa": run["s_iopa"] * (1 + depth * sine)}
+
+
+def test_sustained_ripple_never_starts():
+    # +-10% on the current from 1 us to the end: it leaves its 5% band until the end
+    enable = rippled(enable_run(100e-9, 50e-9), 0.10)
+    figures = startup(enable, ramp_run(100e-9, 60e-9))
+    end = (enable["time"][-1] - ENABLE) * 1e6
+    assert figures["start_iopa_us"] == pytest.approx(end, abs=0.03)
+    assert figures["start_ripple_pct"] == pytest.approx(20.0, rel=0.02)
+
+
+def test_ripple_inside_band_about_the_mean():
+    # +-4% about the mean stays inside 5% of the mean, though the last sample is a peak
+    enable = rippled(enable_run(100e-9, 50e-9), 0.04)
+    figures = startup(enable, ramp_run(100e-9, 60e-9))
+    assert figures["start_iopa_us"] == pytest.approx(ramp_current_us(100e-9), abs=2e-3)
+    assert figures["start_ripple_pct"] == pytest.approx(8.0, rel=0.02)
+
+
+@pytest.mark.parametrize("enable_depth, ramp_depth", [(0.02, 0.01), (0.01, 0.02)])
+def test_ripple_worst_of_both_runs(enable_depth, ramp_depth):
+    figures = startup(rippled(enable_run(100e-9, 50e-9), enable_depth),
+                      rippled(ramp_run(100e-9, 60e-9), ramp_depth))
+    assert figures["start_ripple_pct"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_no_ripple():
+    figures = startup(enable_run(100e-9, 50e-9), ramp_run(150e-9, 30e-9))
+    assert figures["start_ripple_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +128,12 @@ def test_dead_bias():
         startup(enable, ramp_run(100e-9, 60e-9))
 
 
+def test_window_too_short():
+    enable = {name: values[:4001] for name, values in enable_run(100e-9, 50e-9).items()}
+    with pytest.raises(MeasureError, match="before the window of 5 us"):
+        startup(enable, ramp_run(100e-9, 60e-9))
+
+
 def test_column_missing_from_ramp():
     ramp = ramp_run(100e-9, 60e-9)
     del ramp["s_line"]
@@ -103,7 +150,7 @@ def test_command_line(tmp_path):
     result = run_post(tmp_path, "startup")
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert list(figures) == ["start_us", "start_iopa_us", "start_line_us"]
+    assert list(figures) == ["start_us", "start_iopa_us", "start_line_us", "start_ripple_pct"]
     assert figures["start_us"] == pytest.approx(enable_current_us(300e-9), abs=2e-3)
     assert figures["start_line_us"] == pytest.approx(ramp_line_us(60e-9), abs=2e-3)
 

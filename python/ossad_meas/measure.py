@@ -23,6 +23,8 @@ PRETRIM_SPAN  = 100e-9
 RESET_SPAN    = 5e-9
 SEARCH_BITS   = 6
 START_BAND    = 0.05
+START_WINDOW  = 5e-6      # long enough after the start to show a sustained ripple
+FINAL_SPAN    = 1e-6
 RAMP_START    = 0.01
 WINDOW_SKIP   = 100e-9
 WINDOW_MIN    = 500e-9
@@ -329,15 +331,22 @@ def ramp_start(t, vdda):
 
 
 def start_times(t, columns, start):
-    if start >= t[-1]:
-        raise MeasureError(f"data end at {_us(t[-1])}, before the start at {_us(start)}")
-    times = {}
+    """Each column's last exit from its band about the mean of its final microsecond,
+    and its peak-to-peak over that microsecond as a fraction of the mean."""
+    stop = start + START_WINDOW
+    if stop > t[-1]:
+        raise MeasureError(f"data end at {_us(t[-1])}, before the window of "
+                           f"{START_WINDOW * 1e6:.3g} us after the start at {_us(start)} ends")
+    end = float(t[-1])
+    times, ripples = {}, {}
     for name, y in columns.items():
-        final = float(y[-1])
+        final = time_mean(t, y, end - FINAL_SPAN, end, f"{name}'s final value")
         if final == 0:
             raise MeasureError(f"{name} ends at exactly 0, so it has no band to settle in")
-        times[name] = last_exit(t, y, final, START_BAND * abs(final), start, t[-1]) - start
-    return times
+        times[name] = last_exit(t, y, final, START_BAND * abs(final), start, end) - start
+        _, values = window(t, y, end - FINAL_SPAN, end)
+        ripples[name] = float(np.max(values) - np.min(values)) / abs(final)
+    return times, ripples
 
 
 def startup(enable, ramp):
@@ -353,13 +362,16 @@ def startup(enable, ramp):
         raise MeasureError(f"the ramp run lacks {', '.join(missing)}")
 
     worst = dict.fromkeys(names, 0.0)
+    ripple = 0.0
     for columns, start in runs:
-        times = start_times(columns["time"], {name: columns[name] for name in names}, start)
+        times, ripples = start_times(columns["time"], {name: columns[name] for name in names}, start)
         for name in names:
             worst[name] = max(worst[name], times[name])
+        ripple = max(ripple, *ripples.values())
 
     figures = {"start_us": max(worst.values()) * 1e6}
     figures.update({f"start_{name[2:]}_us": worst[name] * 1e6 for name in names})
+    figures["start_ripple_pct"] = ripple * 100
     return figures
 
 
