@@ -94,7 +94,7 @@ corners bound.
    * - Temperature
      - -40 to 85 C
    * - Corners
-     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C)
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ff_cold_rchigh (ff, 1.98 V, -40 C, high R and C)
    * - Source
      - 1 kohm and 3 pF (pixel), 1 kohm with 100 nF (VCAL)
    * - Pixel source resistance
@@ -105,14 +105,16 @@ corners bound.
      - 10 MHz, from kit inverters with real edges
 
 The benches drive VIN through 1 kohm, with which the 0.4 V step settles in
-160 ns at ss_cold. A pixel of up to 10.1 kohm with its 3 pF still settles
-within 0.4 mV in 300 ns at ss_cold, the worst corner (299.5 ns, against
+160 ns at ss_cold and 163.5 ns at ff_cold_rchigh. A pixel of up to 10.1 kohm
+with its 3 pF still settles within 0.4 mV in 300 ns at ss_cold (299.5 ns, against
 302.5 ns at 10.2 kohm), and ff_hot settles in 265 ns at 11.9 kohm. These
 figures come from ``make source-sweep`` (doc/source_resistance.txt), a sweep
 of a copy of the step bench on the extracted core. It was run with the DAC's
 earlier 68-unit diode and before the reference, switches and comparator
 were drawn; since then the step at 1 kohm and ss_cold has moved from 159.0 to
 160.5 ns (settle row of section 5), which lowers the limit by under 0.1 kohm.
+The sweep was not run at ff_cold_rchigh, where the step at 1 kohm is 3 ns
+slower than at ss_cold, so the 10 kohm figure is not shown for that corner.
 
 4. Operation
 ============
@@ -176,7 +178,7 @@ and input levels that the row is run at. The extracted core is the five
 analog blocks (op-amp, trim DAC, reference, switches and comparator)
 extracted by Magic with capacitance, with the interface cells as the kit's
 standard-cell schematics. Residual and offset rows are 10 fixed-seed mismatch
-samples at each corner; the stretch rows gate nothing.
+samples at each of tt, ss_cold and ff_hot; the stretch rows gate nothing.
 
 .. include:: characteristics.rst
 
@@ -381,8 +383,8 @@ Threshold shift in the analog cells is calibrated out by the search at every
 wake-up. The residual_offset_tid row lowers every NMOS threshold of the
 buffer by 60 mV (delvto on the extracted analog cells and the kit cells
 alike, 167 devices, each counted as shifted) and repeats the offset run. It
-also prints the start-up node SU, which stays near 40 mV at tt, so the
-start-up branch stays off. Its figures are in section 5.
+also prints the start-up node SU, which stays at 10.2 to 12.5 mV over the
+10 samples at tt, so the start-up branch stays off. Its figures are in section 5.
 
 11. Area
 ========

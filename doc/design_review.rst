@@ -13,8 +13,9 @@ since section 13; before that the op-amp and trim DAC drawn and the other
 blocks as schematics). Runs not done yet are marked "not run". Rows R1 to R22
 and C3 give the figures of the design when each was closed; the loop rework
 of R23 to R29 changed the op-amp, sections 3 to 11 give its figures now, R30
-to R34 and section 12 cover the review of the loop work, and R35 and
-section 13 the drawing of the reference, switches and comparator.
+to R34 and section 12 cover the review of the loop work, R35 and
+section 13 the drawing of the reference, switches and comparator, and R36
+the reference's start-up branch.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +106,9 @@ section 13 the drawing of the reference, switches and comparator.
      - medium
      - WAKE of 12 cycles, 11 since the loop of R24; the start-up row covers
        the DAC gate line.
-     - startup bench (bias_startup row): the gate line is within 5% in
-       0.17 us at tt, 0.22 us at ss_cold and 0.13 us at ff_hot.
+     - startup bench (bias_startup row, CI run of 2026-12-25): the gate
+       line is within 5% in 0.17 us at tt, 0.24 us at ss_cold, 0.13 us at
+       ff_hot and 0.14 us at ff_cold_rchigh.
    * - R10
      - The loop was to be broken at INN, leaving S3 and the pair's gate
        capacitance outside the measured loop.
@@ -121,7 +123,8 @@ section 13 the drawing of the reference, switches and comparator.
      - First stage sized for small offset. Start-up current printed in the
        tid run. Run time recorded.
      - offset bench pretrim_mv (sigma 1.0 mV at tt over 10 samples). The tid
-       bench prints startup_su_mv, XMS3's gate (40 mV at tt). A whole-circuit run
+       bench prints startup_su_mv, XMS3's gate (10.2 to 12.5 mV at tt over 10
+       samples, CI run of 2026-12-25). A whole-circuit run
        takes 44 s of CPU at tt (README, section 5).
    * - C1
      - READY raised on the TRACK edge lets a controller sample VOUT still
@@ -423,10 +426,11 @@ section 13 the drawing of the reference, switches and comparator.
      - Before the resize, bias_startup row of ``signoff run
        signoff/ossad.toml`` (2026-12-24, 03:30 UTC): 0.19, 0.26 and 0.15 us
        at tt, ss_cold and ff_hot. The reference was resized for enclosed
-       gates and filtered for noise (R35), which slowed its start-up to 0.43,
-       0.59 and 0.32 us on the extracted cell alone (bias_start row of
-       ``signoff run signoff/ossad_core.toml``) and 0.55 us or less at the
-       crossings (section 4); the whole circuit's figures are in section 13.
+       gates and filtered for noise (R35), which slowed its start-up to 0.42,
+       0.59, 0.32 and 0.52 us at tt, ss_cold, ff_hot and ff_cold_rchigh on
+       the extracted cell alone (bias_start row of ``signoff run
+       signoff/ossad_core.toml``, CI run of 2026-12-25) and 0.55 us or less
+       at the crossings (section 4).
    * - R35
      - The reference set 64 to 72% of the output noise power at every corner
        (XMN1 alone 22 to 26%, then XMP1, XMP2 and the op-amp's two sinks, 7
@@ -441,6 +445,13 @@ section 13 the drawing of the reference, switches and comparator.
      - Noise bench at each corner, VIN 0.4 V (section 7): the reference's
        share 8.7, 9.6 and 8.3% at tt, ss_cold and ff_hot, and 158, 125 and
        193 uV rms; noise_200 is met at every corner.
+   * - R36
+     - At ff, -40 C, 1.98 V, high R and C, XMS1 outran the one start-up
+       copy, so XMS3 stayed on and the reference oscillated.
+     - high
+     - Three copies (failure 44).
+     - Corner ff_cold_rchigh: bias_start, bias_startup_off, bias_startup and
+       wake rows.
 
 2. Enclosed-gate rings
 ======================
@@ -593,11 +604,17 @@ the CI run in the README, crossings from ``make crossings`` of section 4).
      - 11.6
      - 10.7
      - 0.0
+   * - ff_cold_rchigh (ff, -40 C, 1.98 V, res and cap high)
+     - 73.9
+     - 73.9 (0.2 V)
+     - 14.1
+     - 7.4
+     - 0.0
    * - ss, -40 C, 1.98 V
      - 74.4
-     - 73.5 (0.2 V)
-     - 13.8
-     - 8.0
+     - 73.1 (0.2 V)
+     - 13.9
+     - 7.8
      - 0.0
    * - ff, 85 C, 1.62 V
      - 69.2
@@ -637,7 +654,7 @@ the CI run in the README, crossings from ``make crossings`` of section 4).
      - 0.0
 
 The DC gain is lowest at 0.2 V everywhere, and the phase margin at 0.6 V
-but at three crossings. Over 10
+but at ff_cold_rchigh and three crossings. Over 10
 mismatch samples at the worst point, ss, -40 C, 1.62 V, res and cap low
 (``make review``, with the five analog blocks extracted), the phase margin
 is 61.7 to 64.8 degrees at 0.2 V, 61.3 to 64.4 at 0.4 V and 59.7 to 62.4 at
@@ -651,13 +668,14 @@ pair's gate behind S3 is half as large.
 4. Crossings
 ============
 
-The shortest bench of each block was run at the seven crossings that the
+The shortest bench of each block was run at the eight crossings that the
 ranges allow, with ``make crossings`` (benches/crossings.toml): loop at 0.2,
 0.4 and 0.6 V, step, startup, span and latch, once on the schematic and once
 on the extracted core. The lowest or highest figure of each bench is given
 below; the full lines are in doc/crossings_schematic.txt and
-doc/crossings_extracted.txt, from the run of 2026-12-24 (ending 07:01 UTC)
-with the five analog blocks drawn; the extracted core there holds all five. Span is the reach toward code 63 about zero net trim, the
+doc/crossings_extracted.txt, from the run of 2026-12-25 (01:24 to 02:26 UTC,
+``make -j2 crossings``) with the five analog blocks drawn and the three
+start-up copies of R36; the extracted core there holds all five. Span is the reach toward code 63 about zero net trim, the
 smaller side (section 12).
 
 .. list-table::
@@ -673,18 +691,18 @@ smaller side (section 12).
      - Latch resolve (ns)
    * - ss, -40 C, 1.98 V
      - 74.4 / 74.4
-     - 75.5 / 73.5
-     - 14.5 / 13.8
-     - 158.4 / 154.8
-     - 0.536
-     - 23.0
+     - 75.1 / 73.1
+     - 14.7 / 13.9
+     - 159.4 / 155.4
+     - 0.520
+     - 22.8
      - 3.88
    * - ff, 85 C, 1.62 V
      - 69.2 / 69.2
      - 65.7 / 63.7
      - 12.0 / 11.6
      - 85.0 / 86.9
-     - 0.351
+     - 0.355
      - 38.7
      - 5.23
    * - ss, 85 C, 1.62 V
@@ -692,7 +710,7 @@ smaller side (section 12).
      - 74.1 / 72.2
      - 13.1 / 12.6
      - 163.5 / 155.2
-     - 0.547
+     - 0.548
      - 33.7
      - 7.76
    * - ff, 85 C, 1.98 V, res and cap high
@@ -700,7 +718,7 @@ smaller side (section 12).
      - 76.8 / 75.1
      - 13.4 / 13.0
      - 166.5 / 162.0
-     - 0.509
+     - 0.501
      - 34.7
      - 3.15
    * - ss, -40 C, 1.62 V, res and cap low
@@ -708,7 +726,7 @@ smaller side (section 12).
      - 63.2 / 61.1
      - 12.9 / 12.3
      - 94.9 / 115.8
-     - 0.384
+     - 0.382
      - 25.1
      - 8.84
    * - ff, -40 C, 1.62 V
@@ -716,7 +734,7 @@ smaller side (section 12).
      - 65.4 / 63.4
      - 13.2 / 12.6
      - 97.6 / 98.9
-     - 0.375
+     - 0.371
      - 26.2
      - 7.22
    * - ff, -40 C, 1.98 V
@@ -724,14 +742,24 @@ smaller side (section 12).
      - 67.0 / 64.9
      - 13.1 / 12.5
      - 87.7 / 85.9
-     - 0.331
+     - 0.317
      - 25.9
      - 2.83
+   * - ff, -40 C, 1.98 V, res and cap high
+     - 73.9 / 73.9
+     - 75.8 / 73.9
+     - 14.7 / 14.1
+     - 167.2 / 163.5
+     - 0.517
+     - 23.7
+     - 3.28
 
 Each pair of figures is schematic / extracted core; start-up, span and the
 latch's decision time are extracted. The start-up is the filtered
 reference's (R34, R35), 0.55 us at most against 0.24 us before it was
-redrawn, and the latch's decisions are about twice as slow as on its
+redrawn. The startup bench also prints SU, the start-up device's gate,
+averaged over the last of 6 us after the EN edge: 5.1 to 22.5 mV at the
+crossings (extracted), with no ripple on the sink currents. The latch's decisions are about twice as slow as on its
 schematic (section 13). The settling at ss, -40 C, 1.62 V with low passives
 carries an overshoot of 11.2 mV after slewing, which the step bench prints
 as ring_mv; it is back in the band within 120 ns. The
@@ -739,8 +767,14 @@ first op-amp, run the same way, gave 65.5 dB at ff, 85 C, 1.62 V and 0.2 V
 (failure 12), and the landed op-amp settled in up to 231 ns at ff, 85 C,
 1.98 V with high passives.
 
-No block stops working at a crossing and no row is missed, so no crossing was
-added as a corner of signoff/ossad.toml.
+Before R36, the reference's start-up branch stayed on at ff, -40 C,
+1.98 V with high passives, and the reference oscillated there (failure 44).
+That crossing is the corner ff_cold_rchigh of signoff/ossad.toml and
+signoff/ossad_core.toml, where every row that runs at all corners is met. The
+fix also turned off the branch at ss, -40 C, 1.98 V, where the schematic
+sweep of failure 44 had put SU at 0.54 V without oscillation, which moved that row's figures above (phase
+margin 73.5 to 73.1 degrees and start-up 0.536 to 0.520 us, extracted). No
+block stops working at another crossing and no row is missed.
 
 5. Before and after extraction
 ==============================
@@ -1313,7 +1347,8 @@ The reference, the four switches and the comparator were resized for
 enclosed gates from the ring table (section 2) and drawn, one layout file
 each (layout/ossad_bias.py, ossad_calsw.py and ossad_latch.py). LVS matches
 on the five cells and DRC is clean but for poly.11 (``signoff run
-signoff/ossad_core.toml`` of the CI run in the README). The figures before
+signoff/ossad_core.toml`` of the CI run of 2026-12-24 ending 17:09 UTC,
+before R36). The figures before
 are the sources before this change, where these blocks were schematics with
 rectangular NMOS and estimated wire loads; those after are the extracted
 cells. Each block's own rows are in signoff/ossad_core.toml and were run on
@@ -1332,7 +1367,7 @@ the extracted cell alone.
      - 0.43 / 0.59 / 0.32 alone; 0.42 / 0.59 / 0.32 in the whole circuit
      - Before: bias_startup row of the CI run of 2026-12-24 03:30 UTC.
        After: bias_start row of signoff/ossad_core.toml and bias_startup row
-       of signoff/ossad.toml, CI run in the README.
+       of signoff/ossad.toml, CI run of 2026-12-24 ending 17:09 UTC.
    * - Reference current into the op-amp's IOPA (uA, tt / ss_cold / ff_hot)
      - 10.37 at tt (headroom bench, schematic, ``make review`` before this
        change)
@@ -1377,7 +1412,9 @@ that was not traced, which does not touch the difference.)
 
 The whole circuit with every analog block extracted, against the CI run
 before this change (2026-12-24, 03:30 UTC), is below; the figures after are
-from the CI run in the README.
+from the CI run of 2026-12-24 ending 17:09 UTC, before the start-up fix of
+R36, which moved only bias_startup (0.58 us at ss_cold) and active_current
+(255.4 uA) among them in the CI run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -1519,8 +1556,11 @@ in the run that the README's section 6 names, unless it says otherwise.
        19.9 at ss_cold (op-amp deck of the first try, failure 39).
      - Row trim_span (span bench): 23.9 mV at ss_cold, 31.7 mV at tt,
        40.3 mV at ff_hot. Offset before trim over 10 samples a corner:
-       -6.31 to +2.25 mV, sigma 2.91 mV at ss_cold against the plan's 3 mV
-       budget; residual offset 0.78 mV worst.
+       -2.77 to +3.39 mV, sigma 2.01 mV at ss_cold against the plan's 3 mV
+       budget; residual offset 0.80 mV worst (CI run of 2026-12-25). The
+       variant's first run, before the shared reference gained two start-up
+       rings (R36), drew other samples (-6.31 to +2.25 mV, sigma 2.91 mV);
+       why the draws moved was not traced.
    * - V4
      - Folding sources under the tail let a 0.4 V step cut a PMOS cascode
        off, adding recovery time and overshoot near the 300 ns limit at

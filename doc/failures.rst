@@ -482,7 +482,7 @@ XMS1, a PMOS of 0.42/4 with its gate at VSSA, sources about 5 uA into SU at
 core's 3.5 to 4 uA where the core runs lowest (high R, cold). SU stayed
 near 0.5 V, XMS3 stayed on, and SU, PB, the PMOS mirror and the core closed
 a loop of high gain and no compensation, which oscillated near 21 MHz. The
-sign-off corners and the seven crossings never paired fast PMOS at 1.98 V
+sign-off corners and the seven crossings of the time never paired fast PMOS at 1.98 V
 with high R, so every bench passed. At that point, as the corner
 ff_cold_rchigh (signoff sim, 2026-12-25), the reference alone (bias bench)
 left SU at 560 mV with 20% peak-to-peak on IDAC and never entered its 5%

@@ -51,25 +51,29 @@ DAC, switches and comparator by signoff's own extraction); the interface
 cells and, in the supply bench, the logic are the kit's standard-cell
 schematics. That mix is called the extracted core below. Every figure was made by
 `signoff run signoff/ossad.toml` or `signoff run signoff/ossad_core.toml` on
-these sources in the clean-clone CI run of section 5 (2026-12-24):
+these sources in the clean-clone CI run of section 5 (2026-12-25):
 signoff/ossad.toml ended SIGNOFF PASS, and signoff/ossad_core.toml SIGNOFF
 OPEN with only its poly.11 item open (section 4). Offset rows are the worst of 10 fixed-seed
-mismatch samples at each corner. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). The datasheet, doc/datasheet.rst,
+mismatch samples at each of the first three corners. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 85 C), and ff_cold_rchigh (ff, 1.98 V,
+-40 C, res and cap high), a corner of the design's own in both
+configurations, where the reference's start-up current is greatest against
+its core's; the offset rows and the rows stated at tt or ff_hot alone do not
+run there. The datasheet, doc/datasheet.rst,
 gives the least, typical and greatest figure of every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| settle | step.settle_ns | at most 300 ns | 160.5 ns | ss_cold | extracted core |
+| settle | step.settle_ns | at most 300 ns | 163.5 ns | ff_cold_rchigh | extracted core |
 | wake | wake.wake_us | at most 5 us | 3.93 us | tt | extracted core |
 | residual_offset | offset.residual_mv | at most 1.5 mV | 0.68 mV | ff_hot sample 2 | extracted core |
 | phase_margin | loop.pm_deg | at least 55 deg | 65.1 deg | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain | loop.gain_db | at least 66 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
-| active_current | supply.active_ua | at most 400 uA | 255.3 uA | tt | extracted core, logic as kit-cell transistors |
+| active_current | supply.active_ua | at most 400 uA | 255.4 uA | tt | extracted core, logic as kit-cell transistors |
 | powerdown_current | powerdown.pd_ua | at most 1 uA | 0.022 uA | ff_hot | extracted core |
 | function_tt | wake.error_mv | at most 1.9 mV | 0.41 mV | tt | extracted core |
 | function | wake.error_mv | at most 1.9 mV | 0.47 mV | ff_hot | extracted core |
-| bias_startup | startup.start_us | at most 1 us | 0.59 us | ss_cold | extracted core |
+| bias_startup | startup.start_us | at most 1 us | 0.58 us | ss_cold | extracted core |
 | model_agreement | model.settle_error_pct | at most 20% | 5.2% | ss_cold | model against extracted core |
 | model_phase_margin (own) | model_loop.pm_model_deg | at least 55 deg | 65.9 deg | ff_hot | model fitted to the extracted core |
 | logic_bench | logic.failures | at most 0 | 0 | tt | model, logic in Icarus |
@@ -80,11 +84,12 @@ gives the least, typical and greatest figure of every row.
 | opamp_gain | opamp.gain_db | at least 66 dB | 70.5 dB | ff_hot, 0.2 V | extracted op-amp |
 | trim_span | span.span_mv | at least 20 mV | 22.9 mV | ss_cold | extracted DAC |
 | bias_start (own) | bias.start_us | at most 1 us | 0.59 us | ss_cold | extracted reference alone |
+| bias_startup_off (own) | bias.su_mv | at most 100 mV | 22.5 mV | ff_cold_rchigh | extracted reference alone |
 | switch_on_resistance (own) | calsw.ron_ohm | at most 1 kohm | 636 ohm | ss_cold, 0.6 V | extracted switches alone |
 | latch_offset (own) | latch.offset_abs_mv | at most 4.5 mV | 2.10 mV | ff_hot sample 1 | extracted comparator alone, 10 samples a corner |
 | pretrim_offset (stretch) | offset.pretrim_mv | none | -1.35 to +0.86 mV | all corners | extracted core |
 | residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.61 mV | tt sample 10 | extracted core |
-| settle_200 (stretch) | step.settle_ns | at most 200 ns | 160.5 ns | ss_cold | extracted core |
+| settle_200 (stretch) | step.settle_ns | at most 200 ns | 163.5 ns | ff_cold_rchigh | extracted core |
 | phase_margin_60 (stretch, own) | loop.pm_deg | at least 60 deg | 65.1 deg | ff_hot, 0.6 V | extracted core, double injection |
 | gain_margin_10 (stretch, own) | loop.gm_db | at least 10 dB | 11.6 dB | ff_hot, 0.6 V | extracted core, double injection |
 | dc_gain_69 (stretch, own) | loop.gain_db | at least 69 dB | 70.4 dB | ff_hot, 0.2 V | extracted core |
@@ -130,7 +135,7 @@ Their areas are the figures CELL.area_um2 of
 |---|---|---|---|
 | ossad_opamp | 179.7 x 84.7 um | 15,216 um2 | pair (20 + 20 fingers of 7.5 um, cross-coupled common centroid), mirrors (5 tail and 12 output units), load pair (6 + 6 rings a 3 L 3, common centroid in a dummy frame), CS stage (32 rings), enable switches, Cc 5.7 pF MIM, Rz 1.5 kohm |
 | ossad_trimdac | 45.8 x 43.5 um | 1,993 um2 | 132 units of 0.42/6 um (60 of them the diode, 8 the pedestal) in a common-centroid array with a dummy ring, steering switches scaled with bit weight |
-| ossad_bias | 80.8 x 32.0 um | 2,589 um2 | beta multiplier, start-up copy and sinks as one 3 x 7 array of L 2 rings (XMN1 centred among the four XMN2 rings, each sink pair mirrored about the centre column), start-up and enable rings beside it, the PMOS mirror as A B C C B A in one well, the sink's degeneration strips with dummies under the 1.15 pF filter MIM, RS as one strip |
+| ossad_bias | 80.8 x 32.0 um | 2,589 um2 | beta multiplier, start-up copies and sinks as one 3 x 7 array of L 2 rings (XMN1 centred among the four XMN2 rings, the three start-up copies at the centre and both ends of the top row, each sink pair mirrored about the centre column), start-up and enable rings beside it, the PMOS mirror as A B C C B A in one well, the sink's degeneration strips with dummies under the 1.15 pF filter MIM, RS as one strip |
 | ossad_calsw | 16.3 x 5.2 um | 85 um2 | S1 and S3 four least rings each, S2 and S4 one each, every row mirrored about the cell's centre line between dummies so that S1 and S3 see the same neighbours and wires |
 | ossad_latch | 44.2 x 125.9 um | 5,568 um2 | preamp pair as two rows of four units in common centroid with end dummies, its 2 x 128 um poly loads interleaved between dummies, the StrongARM's PMOS, rings and tracks mirrored about one axis between VSSA shield tracks, SR latch and buffers as least rings |
 
@@ -164,7 +169,7 @@ make datasheet  # doc/characteristics.rst and doc/model_parameters.rst from the 
 make yield      # model trim yield over 10,000 draws a corner, into doc/yield.rst and doc/yield.png
 make rings      # ring table: one enclosed ring of each size, Magic's W against the field solution
 make review     # design-review benches at every corner, written to doc/review.txt
-make crossings  # block benches at the seven crossings, schematic and extracted core, into doc/
+make crossings  # block benches at the eight crossings, schematic and extracted core, into doc/ (-j2: both views at once)
 make source-sweep # step bench over the pixel source resistance, into doc/source_resistance.txt
 ```
 
@@ -179,8 +184,8 @@ part of CI; its last record is doc/yield.rst.
 The project needs the `signoff` command of this machine, which judges every
 row of signoff/ossad.toml (the whole buffer, kind models) and of
 signoff/ossad_core.toml (the five drawn cells, kind analog: DRC, LVS, the
-locked row on each of the op-amp and DAC and the project's own row on each of
-the reference, switches and comparator). Only SIGNOFF PASS on its last line is signed off.
+locked row on each of the op-amp and DAC and the project's own rows on the
+reference, switches and comparator). Only SIGNOFF PASS on its last line is signed off.
 SIGNOFF OPEN means that all that fails is on signoff/pending, and `make test`
 prints that list. `make test` fails on SIGNOFF FAIL or ERROR.
 
@@ -226,63 +231,66 @@ run the logic in Icarus start one ngspice process a run; none of their runs
 showed it, but they do not guard against it.
 
 CPU and wall time, measured on this machine in one run of .ci/run on a clean
-clone with ../shared beside it and an empty HOME (8 cores, 2026-12-24, ending
-17:09 UTC):
+clone with ../shared beside it and an empty HOME (8 cores, 2026-12-25, 01:39
+to 02:27 UTC):
 
 | Run | Wall time |
 |---|---|
-| `signoff run signoff/ossad.toml`, whole | 23.3 min: spec 1,268 s, faults 131 s |
-| `signoff run signoff/ossad_core.toml`, whole | 5.3 min: spec 292 s, DRC, LVS, extraction and faults 26 s |
-| `signoff run signoff/ossad_folded.toml`, whole | 7.6 min: spec 458 s |
-| .ci/run, all of it | 37.1 min, with 260 CPU-minutes (257 user, 4 system) |
+| `signoff run signoff/ossad.toml`, whole | 33.3 min: spec 1,823 s, faults 174 s |
+| `signoff run signoff/ossad_core.toml`, whole | 5.3 min: spec 308 s, DRC, LVS, extraction and faults 30 s |
+| `signoff run signoff/ossad_folded.toml`, whole | 8.6 min: spec 514 s |
+| .ci/run, all of it | 48.4 min, with 298 CPU-minutes (294 user, 4 system) |
 
 That run ended SIGNOFF PASS for signoff/ossad.toml, with the lock check
 passed and 3 of 3 faults caught; SIGNOFF OPEN for signoff/ossad_core.toml,
 with LVS matched on the five cells, the finger-swap fault caught and only
 poly.11 open; SIGNOFF OPEN for signoff/ossad_folded.toml, with only
-model_agreement open; and it printed the pending list. Every figure that
-it reported for the base and the core equals the one in section 2; the
-datasheet's tables and plots were made from the run folders of the earlier
-run that they name. The specification's aim of 30 minutes is
-missed on this machine: 260 CPU-minutes on 8 cores cannot take less than
-about 33 minutes in any order, and the item ci_wall_time on signoff/pending
-says so. The same runs took less here in an earlier run of .ci/run
-(2026-12-24, ending 07:56 UTC, the base and core only: 21.5 min wall and 150
-CPU-minutes; offset runs 1.7 to 2.8 min, comparator runs 0.5 to 0.6 min
-against 2.2 to 3.4 and 1.0 to 1.4 min in this one): each of the same runs
-took 1.2 to 2 times as long in this one, for a cause not looked into. Each ngspice run takes one core; the
-times below are from each run folder's first and last file in that run.
+model_agreement open; and it printed the pending list. The figures of
+section 2 and section 6, the datasheet's tables and the plots come from its
+run folders. The machine was not idle: `make -j2 crossings` ran beside it
+from its start until 02:26 UTC, two ngspice processes for its first 3
+minutes and one after that, so the times below are longer than the runs
+alone would take. The corner ff_cold_rchigh adds one run of every bench that
+runs at all corners (four model runs of about 8 minutes in place of three,
+for one). The specification's aim of 30 minutes is missed on this machine:
+298 CPU-minutes on 8 cores cannot take less than about 37 minutes in any
+order, and the item ci_wall_time on signoff/pending says so. The earlier
+run of 2026-12-24, ending 17:09 UTC, on an idle machine and without the
+corner, took 37.1 minutes and 260 CPU-minutes. Each ngspice run takes one
+core; the times below are from each run folder's first and last file.
 
 | Bench | Runs | Each (min) | All (core-minutes) |
 |---|---|---|---|
-| offset (ossad) | 30 | 2.2 to 3.4 | 82.4 |
-| latch (ossad_core) | 30 | 1.0 to 1.4 | 34.7 |
-| tid (ossad) | 10 | 2.6 to 3.4 | 29.3 |
-| offset (ossad_folded) | 30 | 0.8 to 1.1 | 28.6 |
-| model (ossad) | 3 | 5.9 to 6.7 | 19.0 |
-| tid (ossad_folded) | 10 | 0.8 to 1.1 | 9.7 |
-| step (ossad) | 3 | 3.1 to 3.3 | 9.6 |
-| wake (ossad) | 3 | 2.6 to 2.9 | 8.3 |
-| latch (ossad_folded) | 6 | 1.0 to 1.1 | 6.2 |
-| supply (ossad) | 1 | 4.3 | 4.3 |
+| offset (ossad) | 30 | 3.5 to 4.2 | 114.0 |
+| latch (ossad_core) | 30 | 1.0 to 1.4 | 36.4 |
+| tid (ossad) | 10 | 3.0 to 4.0 | 36.0 |
+| offset (ossad_folded) | 30 | 1.0 to 1.3 | 33.2 |
+| model (ossad) | 4 | 8.0 to 8.3 | 32.3 |
+| step (ossad) | 4 | 3.9 to 4.1 | 16.1 |
+| wake (ossad) | 4 | 3.4 to 3.6 | 14.0 |
+| tid (ossad_folded) | 10 | 0.9 to 1.0 | 9.7 |
+| latch (ossad_folded) | 6 | 0.9 to 1.0 | 5.8 |
+| supply (ossad) | 1 | 5.6 | 5.6 |
+| startup (ossad) | 4 | 1.1 to 1.3 | 4.9 |
+| step (ossad_folded) | 3 | 1.3 to 1.4 | 3.9 |
 | supply (ossad_folded) | 1 | 3.5 | 3.5 |
-| fold (ossad_folded) | 3 | 0.9 | 2.7 |
-| step (ossad_folded) | 3 | 0.9 | 2.7 |
-| wake (ossad_folded) | 3 | 0.8 to 0.9 | 2.5 |
-| powerdown (ossad) | 1 | 2.2 | 2.2 |
-| dac_polarity fault (ossad) | 1 | 2.1 | 2.1 |
-| startup (ossad) | 3 | 0.5 to 0.7 | 1.7 |
-| flow (ossad) | 1 | 1.7 | 1.7 |
-| loop (ossad) | 9 | 0.1 to 0.2 | 1.1 |
+| wake (ossad_folded) | 3 | 1.1 | 3.4 |
+| powerdown (ossad) | 1 | 2.9 | 2.9 |
+| fold (ossad_folded) | 3 | 0.9 to 1.0 | 2.9 |
+| dac_polarity fault (ossad) | 1 | 2.8 | 2.8 |
+| flow (ossad) | 1 | 2.0 | 2.0 |
+| loop (ossad) | 12 | 0.1 to 0.2 | 1.9 |
+| startup (ossad_folded) | 3 | 0.3 | 1.0 |
 
 Every other bench took under 1 core-minute in all. The base's offset, tid,
 step and wake benches run on the extracted blocks and the variant's on
 schematics, and the variant's whole-circuit runs take about a third of the
-base's; how much of that the extraction accounts for was not measured apart. The supply benches, which simulate only the windows
-that the active-current row needs (the plan's review, V5), take 4.3 and 3.5
-minutes. The comparator's 30 runs are the longest part of
-signoff/ossad_core.toml; its schematic's run time was not measured, so what
-its extraction adds is not known.
+base's; how much of that the extraction accounts for was not measured apart.
+The startup benches run 7 us, 6 us past the EN edge. The supply benches,
+which simulate only the windows that the active-current row needs (the plan's
+review, V5), take 5.6 and 3.5 minutes. The comparator's 30 runs are the
+longest part of signoff/ossad_core.toml; its schematic's run time was not
+measured, so what its extraction adds is not known.
 
 ## 6 Near-supply variant
 
@@ -326,7 +334,7 @@ control from VDDA.
 
 The figures below were made by `signoff run signoff/ossad_folded.toml` on
 these sources, on the schematic of every block, in the clean-clone CI run of
-section 5 (2026-12-24, ending 17:09 UTC). It ended SIGNOFF OPEN, with function_tt met at tt and only
+section 5 (2026-12-25, ending 02:27 UTC). It ended SIGNOFF OPEN, with function_tt met at tt and only
 model_agreement open (not built). The slow-corner cases of the
 plan's review (the design review record, section 15) are rows here: the
 switches at 1.0 V with 1.98 V on their n-wells, the comparator at both supply
@@ -337,22 +345,22 @@ trim reach at ss_cold.
 |---|---|---|---|---|---|
 | settle | step.settle_ns | at most 300 ns | 93.8 ns | ss_cold | schematic |
 | wake | wake.wake_us | at most 5 us | 3.93 us | tt | schematic, logic in d_cosim |
-| residual_offset | offset.residual_mv | at most 1.5 mV | 0.78 mV | ff_hot sample 4 | schematic, 10 samples a corner |
+| residual_offset | offset.residual_mv | at most 1.5 mV | 0.80 mV | ff_hot sample 4 | schematic, 10 samples a corner |
 | phase_margin | loop.pm_deg | at least 55 deg | 72.5 deg | ff_hot, 1.0 V | schematic, double injection |
 | dc_gain | loop.gain_db | at least 66 dB | 98.2 dB | ff_hot, 1.4 V | schematic |
-| active_current | supply.active_ua | at most 400 uA | 318.3 uA | tt | schematic, logic as kit-cell transistors |
+| active_current | supply.active_ua | at most 400 uA | 318.8 uA | tt | schematic, logic as kit-cell transistors |
 | powerdown_current | powerdown.pd_ua | at most 1 uA | 0.0043 uA | ff_hot | schematic |
 | function_tt | wake.error_mv | at most 1.9 mV | 0.55 mV | tt | schematic, logic in d_cosim |
 | function | wake.error_mv | at most 1.9 mV | 0.66 mV | ff_hot | schematic, logic in d_cosim |
-| bias_startup | startup.start_us | at most 1 us | 0.66 us | ss_cold | schematic |
+| bias_startup | startup.start_us | at most 1 us | 0.65 us | ss_cold | schematic |
 | model_agreement | model.settle_error_pct | at most 20% | not built | | signoff/pending |
 | switch_on_resistance (own) | calsw.ron_ohm | at most 1 kohm | 690 ohm | ss_cold, 1.98 V, 1.0 V in | schematic switches alone |
 | latch_resolve (own) | latch.resolve_ns | at most 50 ns | 1.31 ns | ss_cold, 1.62 V | schematic comparator alone |
 | trim_span (own) | span.span_mv | at least 20 mV | 23.9 mV | ss_cold | schematic |
-| pretrim_offset (stretch) | offset.pretrim_mv | none | -6.31 to +2.25 mV | all corners | schematic |
-| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.56 mV | tt sample 8 | schematic |
+| pretrim_offset (stretch) | offset.pretrim_mv | none | -2.77 to +3.39 mV | all corners | schematic |
+| residual_offset_tid (stretch) | tid.residual_mv | at most 1.5 mV | 0.76 mV | tt sample 6 | schematic |
 | settle_200 (stretch) | step.settle_ns | at most 200 ns | 93.8 ns | ss_cold | schematic |
-| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 220.1 uV, missed | ff_hot | schematic, .noise in TRACK |
+| noise_200 (stretch, own) | noise.noise_uv | at most 200 uV | 220.0 uV, missed | ff_hot | schematic, .noise in TRACK |
 | fold_recovery (stretch, own) | fold.fold_recover_ns | at most 100 ns | 66.3 ns | ss_cold | schematic, the step's circuit |
 
 noise_200 is missed at ff_hot and stands in signoff/pending; it is a
