@@ -7,7 +7,7 @@ OSSAD reference start-up into its three loads
 * line as one device of their summed width, and the pull-up that EN releases.
 * Two transients as in startup.sp: EN rising with the supply up, and the
 * supply ramping from 0 V in 100 ns with EN tied high through its kit buffer,
-* each 6 us past the EN edge, with SU averaged over the last microsecond.
+* each 7 us long, with SU averaged over the last microsecond.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

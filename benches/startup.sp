@@ -4,9 +4,10 @@ OSSAD bias start-up from the zero state
 * ==============================================================================
 * Two transients: EN rising with the supply up, and the supply ramping from
 * 0 V in 100 ns with EN tied high through its kit buffer. Zero-volt sources
-* in the bias lines read the sink currents. Each run lasts 6 us past the EN
-* edge so that a ripple which never dies shows against the mean of the last
-* microsecond, over which SU, the start-up branch's gate, is also averaged.
+* in the bias lines read the sink currents. Each run lasts 7 us, at least
+* 6 us past the EN edge or the ramp, so that a ripple which never dies shows
+* against the mean of the last microsecond, over which SU, the start-up
+* branch's gate, is also averaged.
 
 .include variant.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -501,6 +501,6 @@ and the start-up at ss_cold went from 0.449 to 0.443 us. Broken at XMS3's
 gate at its own operating point in the same folder, the start-up loop's gain
 is -140 dB at 1 kHz and at most -66 dB up to 1 GHz. The corner stays in
 signoff/ossad.toml and signoff/ossad_core.toml, with the row
-bias_startup_off on SU, and the start-up benches run 6 us past the EN edge
-and take the final value as the mean of the last microsecond, so a ripple
+bias_startup_off on SU, and the start-up benches run 7 us, at least 6 us
+past the EN edge or the supply ramp, and take the final value as the mean of the last microsecond, so a ripple
 that never dies fails bias_startup.

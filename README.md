@@ -286,7 +286,8 @@ Every other bench took under 1 core-minute in all. The base's offset, tid,
 step and wake benches run on the extracted blocks and the variant's on
 schematics, and the variant's whole-circuit runs take about a third of the
 base's; how much of that the extraction accounts for was not measured apart.
-The startup benches run 7 us, 6 us past the EN edge. The supply benches,
+The startup benches run 7 us, at least 6 us past the EN edge or the supply
+ramp. The supply benches,
 which simulate only the windows that the active-current row needs (the plan's
 review, V5), take 5.6 and 3.5 minutes. The comparator's 30 runs are the
 longest part of signoff/ossad_core.toml; its schematic's run time was not
