@@ -247,10 +247,12 @@ with LVS matched on the five cells, the finger-swap fault caught and only
 poly.11 open; SIGNOFF OPEN for signoff/ossad_folded.toml, with only
 model_agreement open; and it printed the pending list. The figures of
 section 2 and section 6, the datasheet's tables and the plots come from its
-run folders. The machine was not idle: `make -j2 crossings` ran beside it
-from its start until 02:26 UTC, two ngspice processes for its first 3
-minutes and one after that, so the times below are longer than the runs
-alone would take. The corner ff_cold_rchigh adds one run of every bench that
+run folders. `make -j2 crossings` ran beside it from its start until 02:26
+UTC, two ngspice processes for its first 3 minutes and one after that. A
+second .ci/run on a fresh clone of a later commit that changed only comments
+and docs, on an otherwise idle machine (2026-12-25, 02:40 to 03:28 UTC),
+printed the same figures in every configuration and took 48.6 minutes and
+336 CPU-minutes, so the crossings run did not lengthen the first. The corner ff_cold_rchigh adds one run of every bench that
 runs at all corners (four model runs of about 8 minutes in place of three,
 for one). The specification's aim of 30 minutes is missed on this machine:
 298 CPU-minutes on 8 cores cannot take less than about 37 minutes in any
